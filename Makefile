@@ -17,14 +17,14 @@ SHELL       := /bin/bash
 RTL        := rtl/notch_tuner.sv rtl/cosine_table.svh
 TUNER_TEST := tests/tuner/modulator_standin.sv tests/tuner/tb_notch_tuner.sv
 
-.PHONY: all rtl test test-units test-tuner test-generated logic-reset \
+.PHONY: all rtl layout test test-units test-tuner test-generated logic-reset \
         bench modulator plots signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/logic/notch_tuner.json
 
@@ -40,6 +40,24 @@ $(BUILD)/logic/tuner_test.vvp: $(RTL) $(TUNER_TEST)
 $(BUILD)/logic/reset.vvp: $(RTL) bench/logic_reset.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ rtl/notch_tuner.sv bench/logic_reset.sv 2> $(BUILD)/logic/reset.iverilog.log
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# Each script in layout/ draws one cell in Magic and writes CELL.gds and its
+# .mag views into build/layout, where a parent's script finds its children.
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
+
+$(BUILD)/layout/resonator.gds: $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds
 
 # ------------------------------------------------------------------------------
 # Tests
