@@ -12,7 +12,7 @@ module logic_reset;
   logic       bit_in = 1'b0;
   logic [6:0] code_start = 7'd85;
   logic [6:0] code;
-  logic       settled;
+  logic       settled, dither, dither_en;
   integer     unknowns = 0;
   integer     seed = 11;
 
@@ -20,7 +20,8 @@ module logic_reset;
 
   notch_tuner dut (
     .clk(clk), .rst_n(rst_n), .enable(enable), .bit_in(bit_in),
-    .code_start(code_start), .code(code), .settled(settled)
+    .code_start(code_start), .code(code), .settled(settled),
+    .dither(dither), .dither_en(dither_en)
   );
 
   function automatic integer unknown_bits();
@@ -28,6 +29,8 @@ module logic_reset;
     for (integer k = 0; k < 7; k = k + 1)
       unknown_bits = unknown_bits + (code[k] !== 1'b0 && code[k] !== 1'b1);
     unknown_bits = unknown_bits + (settled !== 1'b0 && settled !== 1'b1);
+    unknown_bits = unknown_bits + (dither !== 1'b0 && dither !== 1'b1);
+    unknown_bits = unknown_bits + (dither_en !== 1'b0 && dither_en !== 1'b1);
   endfunction
 
   // Registers start unknown in Icarus; every output must be known from the

@@ -9,7 +9,9 @@ module notch_tuner (
   input  logic       bit_in,
   input  logic [6:0] code_start,
   output logic [6:0] code,
-  output logic       settled
+  output logic       settled,
+  output logic       dither,
+  output logic       dither_en
 );
 
   `include "cosine_table.svh"
@@ -25,6 +27,9 @@ module notch_tuner (
   localparam int EnergyBits  = 48;
   localparam int MaxLogM     = 5;    // M from 1 to 32 blocks
   localparam int DeadShift   = 2;    // no step while 4 |nA - nB| <= nA + nB
+  localparam int FloorBits   = 14;   // quiet block: nA + nB below 2^14
+  localparam int HoldBlocks  = 4;    // blocks of dither after a quiet block
+  localparam logic [15:0] DitherSeed = 16'hACE1;
 
   typedef enum logic [1:0] {Accumulate, Square, Decide} state_t;
 
@@ -124,6 +129,12 @@ module notch_tuner (
   logic                    last_up, have_last;
   logic                    same_count;
   logic                    quiet_count;
+  logic [FloorBits:0]      block_energy, block_energy_next;
+  logic signed [FloorBits+1:0] block_difference, block_difference_next;
+  logic [EnergyBits-1:0]   partial, total_next;
+  logic signed [EnergyBits-1:0] difference_next;
+  logic                    block_below_floor;
+  logic [2:0]              hold;
   logic [EnergyBits-1:0]   difference_magnitude;
   logic                    outside, want_up;
 
@@ -132,7 +143,42 @@ module notch_tuner (
     outside = {difference_magnitude, DeadShift'(0)} > {DeadShift'(0), energy_total};
     // More noise at f_A than at f_B puts the notch above 4 MHz: more capacitance
     want_up = energy_difference > 0;
+
+    partial         = multiplier[0] ? EnergyBits'(multiplicand) : '0;
+    total_next      = energy_total + partial;
+    difference_next = root_select[1] ? energy_difference - partial : energy_difference + partial;
+
+    // This block's nA + nB, saturated at the floor, and its nA - nB, which is
+    // exact whenever the block stays below the floor
+    block_energy_next = block_energy;
+    if (!block_energy[FloorBits])
+      block_energy_next = (partial >> FloorBits) != 0 ? {1'b1, FloorBits'(0)}
+                                                      : block_energy + (FloorBits+1)'(partial);
+    block_difference_next = root_select[1] ? block_difference - (FloorBits+2)'(partial)
+                                           : block_difference + (FloorBits+2)'(partial);
+    block_below_floor = !block_energy_next[FloorBits];
   end
+
+  // ----------------------------------------------------------------------------
+  // Quiet-channel dither
+  // ----------------------------------------------------------------------------
+
+  // A quiet or weak input locks the loop into a pattern with no energy at
+  // either bin. A block below the floor, dithered or not, is left out of the
+  // M blocks of a decision and turns the dither on for the next HoldBlocks
+  // blocks. The LFSR runs from reset whether the dither is on or not.
+
+  logic [15:0] lfsr;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      lfsr <= DitherSeed;
+    else
+      lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+  end
+
+  assign dither    = lfsr[15];
+  assign dither_en = hold != 3'd0;
 
   // ----------------------------------------------------------------------------
   // Sequencer
@@ -160,6 +206,9 @@ module notch_tuner (
     same_count        <= 1'b0;
     quiet_count       <= 1'b0;
     settled           <= 1'b0;
+    block_energy      <= '0;
+    block_difference  <= '0;
+    hold              <= '0;
   endtask
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -195,28 +244,39 @@ module notch_tuner (
             root_bit     <= '0;
           end else begin
             // one partial product a clock
-            if (multiplier[0]) begin
-              energy_total      <= energy_total + EnergyBits'(multiplicand);
-              energy_difference <= root_select[1] ? energy_difference - EnergyBits'(multiplicand)
-                                                  : energy_difference + EnergyBits'(multiplicand);
-            end
-            multiplicand <= multiplicand << 1;
-            multiplier   <= multiplier >> 1;
-            root_bit     <= root_bit + 1'b1;
+            block_energy      <= block_energy_next;
+            block_difference  <= block_difference_next;
+            energy_total      <= total_next;
+            energy_difference <= difference_next;
+            multiplicand      <= multiplicand << 1;
+            multiplier        <= multiplier >> 1;
+            root_bit          <= root_bit + 1'b1;
             if (root_bit == 5'(RootBits - 1)) begin
               root_loaded <= 1'b0;
               root_select <= root_select + 1'b1;
               if (root_select == 2'd3) begin
-                sum_ic <= '0;
-                sum_qs <= '0;
-                sum_qc <= '0;
-                sum_is <= '0;
-                if (blocks + 1'b1 >= (6'd1 << log_m)) begin
-                  state  <= Decide;
-                  blocks <= '0;
+                sum_ic           <= '0;
+                sum_qs           <= '0;
+                sum_qc           <= '0;
+                sum_is           <= '0;
+                block_energy     <= '0;
+                block_difference <= '0;
+                if (block_below_floor) begin
+                  // take the block back out and dither the next ones
+                  energy_total      <= total_next - EnergyBits'(block_energy_next);
+                  energy_difference <= difference_next - EnergyBits'(block_difference_next);
+                  hold              <= 3'(HoldBlocks);
+                  state             <= Accumulate;
                 end else begin
-                  state  <= Accumulate;
-                  blocks <= blocks + 1'b1;
+                  if (hold != 3'd0)
+                    hold <= hold - 1'b1;
+                  if (blocks + 1'b1 >= (6'd1 << log_m)) begin
+                    state  <= Decide;
+                    blocks <= '0;
+                  end else begin
+                    state  <= Accumulate;
+                    blocks <= blocks + 1'b1;
+                  end
                 end
               end
             end

@@ -13,6 +13,8 @@
 module modulator_standin (
   input  logic       clk,
   input  logic [6:0] code,
+  input  logic       dither,
+  input  logic       dither_en,
   output logic       bit_out
 );
 
@@ -25,6 +27,7 @@ module modulator_standin (
   real    tone_frequency = 4.03125e6;
   real    quality        = 300.0;
   real    noise          = 1.0e-3;    // rms at the comparator, units of R I_u / 2
+  real    dither_step    = 0.76;      // threshold shift, units of R I_u / 2
   integer seed           = 1;
 
   localparam real Pi         = 3.14159265358979;
@@ -65,8 +68,22 @@ module modulator_standin (
   real w0, angle, decay, current, shifted, rotated, input_current, step_s;
   integer k;
 
+  // ----------------------------------------------------------------------------
+  // Dither retimed on the falling edge, as in the analog top
+  // ----------------------------------------------------------------------------
+
+  logic dither_q = 1'b0, dither_en_q = 1'b0;
+  real  threshold_shift;
+
+  always @(negedge clk) begin
+    dither_q    <= dither;
+    dither_en_q <= dither_en;
+  end
+
   always @(posedge clk) begin
-    decision = (v1 + noise * gaussian()) > 0.0 ? 1 : -1;
+    // current into the positive input node raises the effective v1
+    threshold_shift = dither_en_q ? (dither_q ? dither_step : -dither_step) : 0.0;
+    decision = (v1 + threshold_shift + noise * gaussian()) > 0.0 ? 1 : -1;
     bit_out <= decision > 0;
 
     w0     = 2.0 * Pi * rc_frequency / (0.70 + 0.0051 * code);

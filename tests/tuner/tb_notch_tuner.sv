@@ -17,16 +17,19 @@ module tb_notch_tuner;
   logic       enable = 1'b0;
   logic [6:0] code_start = 7'd64;
   logic [6:0] code;
-  logic       settled;
-  logic       loop_bit, tone_bit, use_tone;
+  logic       settled, dither, dither_en;
+  logic       loop_bit, tone_bit, use_tone, use_constant;
 
   always #31.25 clk = ~clk;
 
-  modulator_standin loop (.clk(clk), .code(code), .bit_out(loop_bit));
+  modulator_standin loop (
+    .clk(clk), .code(code), .dither(dither), .dither_en(dither_en), .bit_out(loop_bit)
+  );
 
   notch_tuner dut (
-    .clk(clk), .rst_n(rst_n), .enable(enable), .bit_in(use_tone ? tone_bit : loop_bit),
-    .code_start(code_start), .code(code), .settled(settled)
+    .clk(clk), .rst_n(rst_n), .enable(enable), .bit_in(use_constant ? 1'b1 : use_tone ? tone_bit : loop_bit),
+    .code_start(code_start), .code(code), .settled(settled),
+    .dither(dither), .dither_en(dither_en)
   );
 
   // ----------------------------------------------------------------------------
@@ -54,9 +57,10 @@ module tb_notch_tuner;
   endtask
 
   task automatic start(input logic [6:0] first_code, input bit tone);
-    rst_n      = 1'b0;
-    enable     = 1'b0;
-    use_tone   = tone;
+    rst_n        = 1'b0;
+    enable       = 1'b0;
+    use_tone     = tone;
+    use_constant = 1'b0;
     code_start = first_code;
     loop.v1    = 0.0;
     loop.v2    = 0.0;
@@ -97,16 +101,22 @@ module tb_notch_tuner;
     end
   endtask
 
-  // Clocks until the code stays within one step of best, or -1
+  // Clocks until the code stays within one step of best, or -1, and the
+  // clocks of dither in the last quarter of the run
+  integer dithered;
+
   task automatic settle(output integer clocks, input integer best);
     integer last_outside, distance;
     last_outside = 0;
+    dithered     = 0;
     for (integer n = 1; n <= SettleLimit; n = n + 1) begin
       @(posedge clk);
       #1;
       distance = code > best ? code - best : best - code;
       if (distance > 1)
         last_outside = n;
+      if (n > SettleLimit - SettleLimit / 4 && dither_en)
+        dithered = dithered + 1;
     end
     clocks = last_outside < SettleLimit ? last_outside : -1;
   endtask
@@ -164,6 +174,8 @@ module tb_notch_tuner;
     start(above, 1'b0);
     settle(clocks, best);
     report("settles_from_above", clocks >= 0, $sformatf("%0d clocks, final code %0d", clocks, code));
+    report("dither_off_once_settled_with_tone", dithered == 0,
+           $sformatf("%0d clocks of dither in the last %0d", dithered, SettleLimit / 4));
 
     start(below, 1'b0);
     settle(clocks, best);
@@ -178,11 +190,30 @@ module tb_notch_tuner;
     report("settles_after_wrong_first_step", step == -1 && clocks >= 0,
            $sformatf("first step %0d, %0d clocks, final code %0d", step, clocks, code));
 
-    // a quiet channel from rest
+    // a bitstream with no energy at either bin: dither on, and no step
+    start(above, 1'b0);
+    use_constant = 1'b1;
+    first_step(step, 16 * 1104);
+    report("below_floor_takes_no_step", step == 0 && code == above,
+           $sformatf("step %0d, code %0d", step, code));
+    report("dither_on_below_floor", dither_en === 1'b1, $sformatf("dither_en %b", dither_en));
+
+    // dither off again once the blocks are above the floor
+    tone_frequency = FrequencyA;
+    use_constant   = 1'b0;
+    use_tone       = 1'b1;
+    repeat (6 * 1104) @(posedge clk);
+    report("dither_off_above_floor", dither_en === 1'b0, $sformatf("dither_en %b", dither_en));
+
+    // a quiet channel from rest, from both starts
     loop.tone_amplitude = 0.0;
     start(above, 1'b0);
     settle(clocks, best);
     report("settles_from_above_quiet_input", clocks >= 0, $sformatf("%0d clocks, final code %0d", clocks, code));
+
+    start(below, 1'b0);
+    settle(clocks, best);
+    report("settles_from_below_quiet_input", clocks >= 0, $sformatf("%0d clocks, final code %0d", clocks, code));
 
     $display("failures = %0d", failures);
     $finish(0);
