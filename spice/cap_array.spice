@@ -198,23 +198,4 @@ xunit6_62  out  plate6  cap_cmim w=3.305u l=3.305u  $ 16.9 fF with perimeter
 xunit6_63  out  plate6  cap_cmim w=3.305u l=3.305u  $ 16.9 fF with perimeter
 xunit6_64  out  plate6  cap_cmim w=3.305u l=3.305u  $ 16.9 fF with perimeter
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-xwvg    common  vss  cparasitic c=10f  $ summing-node bus along the switch row
-xwout   out     vss  cparasitic c=15f  $ top-plate bus
-xwcross out     common cparasitic c=5f $ top-plate bus over the switch row
-xwp6    plate6  vss  cparasitic c=26f  $ bottom-plate routing, 0.4 fF a unit
-xwp5    plate5  vss  cparasitic c=13f
-xwp4    plate4  vss  cparasitic c=6.4f
-xwp3    plate3  vss  cparasitic c=3.2f
-xwp2    plate2  vss  cparasitic c=1.6f
-xwp1    plate1  vss  cparasitic c=0.8f
-xwp0    plate0  vss  cparasitic c=0.4f
-xwpf1   platef1 vss  cparasitic c=14f
-xwpf2   platef2 vss  cparasitic c=14f
-xwpf3   platef3 vss  cparasitic c=14f
-xwpf4   platef4 vss  cparasitic c=14f
-
 .ends cap_array
