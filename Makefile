@@ -18,7 +18,7 @@ RTL        := rtl/notch_tuner.sv rtl/cosine_table.svh
 TUNER_TEST := tests/tuner/modulator_standin.sv tests/tuner/tb_notch_tuner.sv
 
 .PHONY: all rtl layout test test-units test-tuner test-generated logic-reset \
-        bench modulator plots signoff pending clean
+        bench modulator crossings plots signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -98,6 +98,27 @@ PLOT_RUN ?= $(BUILD)/sim/modulator-tt/spec/modulator/tt
 
 plots:
 	tclsh tools/plot_modulator.tcl $(PLOT_RUN) doc/plots/modulator_tt.png
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench once at every crossing of the ranges, two runs
+# at a time. doc/crossings_table.md is generated from these runs.
+CROSSING_BENCHES := opamp_loop bias_loop startup trim loop_delay dither_step
+CROSSING_CORNERS := fast_low_vdd slow_high_vdd slow_bcs fast_wcs
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(BUILD)/crossings/$(bench)-$(corner)))
+
+crossings:
+	$(MAKE) -k -j 2 $(CROSSING_RUNS) || true
+	tclsh tools/crossings_table.tcl $(BUILD)/crossings > $(BUILD)/crossings/table.md
+	cp $(BUILD)/crossings/table.md doc/crossings_table.md
+
+$(BUILD)/crossings/%:
+	@mkdir -p $(@D)
+	rm -rf $@
+	signoff sim bench/crossings.toml $(firstword $(subst -, ,$*)) \
+	    --corner $(lastword $(subst -, ,$*)) --out $@ -j 1 > $@.log 2>&1
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -1,97 +1,103 @@
-* modulator: ctbpsd at the best code, -6 dBFS tone near 4 MHz, 128 clocks
+modulator: ctbpsd at this corner's best code, -6 dBFS tone near 4 MHz, 128 clocks
+* ==============================================================================
+* modulator.sp  Whole modulator at the best code found in the same run
+* ==============================================================================
 
 .include spice/ctbpsd.spice
+.param code = 64
+.include $ROOT/bench/modulator_circuit.inc
 
-* ------------------------------------------------------------------------------
-* Settings
-* ------------------------------------------------------------------------------
-
-* 0 dBFS is a tone of amplitude 1 in the +-1 bitstream. In the channel the loop
-* forces the DAC's fundamental to cancel the input current, and the RZ plus HRZ
-* pulse of one decision carries (2/pi) I_u at fs/4, so 0 dBFS is an input of
-* (2/pi) Rin I_u peak differential (0.50 V with Rin = 39.3 kOhm, I_u = 20 uA).
-
-.param code      = 55
-.param rin       = 39.3k
-.param unit      = 20u
-.param full      = {2 / 3.14159265 * rin * unit}
-.param amplitude = {0.5 * full}
-.param fin       = 4.03125meg
-.param fclk      = 16meg
-.param period    = {1 / fclk}
-.param warmup    = 8
-.param clocks    = 128
-
-* ------------------------------------------------------------------------------
-* Supply and bias
-* ------------------------------------------------------------------------------
-
-vsupply supply 0     {vdd}
-rsupply supply vdd   0.5                             $ bond wire and grid
-xcdec   vdd    0     cap_cmim w=100u l=100u          $ 15 pF on-chip decoupling
-ibias   vdd    ibias 10u
-rbias   vdd    ibias 5meg                            $ output resistance of the bias generator
-
-* ------------------------------------------------------------------------------
-* Input, clock and code
-* ------------------------------------------------------------------------------
-
-vinp    srcp   0     sin({vdd/2} {amplitude/2}  {fin})
-vinn    srcn   0     sin({vdd/2} {-amplitude/2} {fin})
-rsrcp   srcp   inp   200                             $ mixer output impedance
-rsrcn   srcn   inn   200
-
-vclock  clksrc 0     pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
-rclock  clksrc clk   50
-
-.param bit6 = {floor(code / 64)}
-.param bit5 = {floor(code / 32) - 2 * floor(code / 64)}
-.param bit4 = {floor(code / 16) - 2 * floor(code / 32)}
-.param bit3 = {floor(code / 8)  - 2 * floor(code / 16)}
-.param bit2 = {floor(code / 4)  - 2 * floor(code / 8)}
-.param bit1 = {floor(code / 2)  - 2 * floor(code / 4)}
-.param bit0 = {code - 2 * floor(code / 2)}
-vcode6  c6     0     {bit6 * vdd}
-vcode5  c5     0     {bit5 * vdd}
-vcode4  c4     0     {bit4 * vdd}
-vcode3  c3     0     {bit3 * vdd}
-vcode2  c2     0     {bit2 * vdd}
-vcode1  c1     0     {bit1 * vdd}
-vcode0  c0     0     {bit0 * vdd}
-rcode6  c6     code6 1k                              $ tuner register output
-rcode5  c5     code5 1k
-rcode4  c4     code4 1k
-rcode3  c3     code3 1k
-rcode2  c2     code2 1k
-rcode1  c1     code1 1k
-rcode0  c0     code0 1k
-
-* ------------------------------------------------------------------------------
-* Modulator and its load
-* ------------------------------------------------------------------------------
-
-xdut    inp inn clk code6 code5 code4 code3 code2 code1 code0 ibias dout vdd 0 ctbpsd
-xtuner  tunerq clk dout rstn vdd 0 sg13g2_dfrbpq_1    $ the tuner's input register
-rrstn   vdd    rstn  10k
+* Latches start from one state, so that the operating point of every search
+* step converges.
+.nodeset v(xdut.outp)=0 v(xdut.outn)={vdd} v(xdut.xclock.hq)=0 v(xdut.xclock.hqn)={vdd}
++        v(xdut.dither_q)=0 v(xdut.dither_en_q)=0 v(tunerq)=0
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
-* A relative tolerance of 1e-3 halves the run. At tt it moved the tone by
-* 0.16 dB and the headroom by 26 mV against 1e-4 (runs of this bench).
-.option reltol=1e-3
-
-.csparam fin    = {fin}
-.csparam fclk   = {fclk}
-.csparam clocks = {clocks}
-.csparam supply = {vdd}
-.csparam tstop  = {(warmup + clocks + 1.25) * period}
+* The best code is searched first on the modulator itself, by AC runs with
+* the clock held low (the comparator in reset), as trim does on the resonator.
+* The centre falls as the code rises: a binary search on the peak of a log
+* sweep brackets 4 MHz, and a linear sweep of both bracketing codes picks the
+* nearer one.
 
 .control
+set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+let target = 4e6
+let lo = 0
+let hi = 127
+let pick = 0
+let fpeak = 0
+save xdut.v1p xdut.v1n
+while hi - lo > 1
+  let probe = floor((lo + hi) / 2)
+  alterparam code=$&probe
+  reset
+  ac dec 1000 2.0meg 8.5meg
+  let mag = abs(v(xdut.v1p) - v(xdut.v1n))
+  let freq = real(frequency)
+  let imax = 1
+  let i = 1
+  while i < length(mag) - 1
+    if mag[i] > mag[imax]
+      let imax = i
+    end
+    let i = i + 1
+  end
+  let den = ln(mag[imax-1]) - 2 * ln(mag[imax]) + ln(mag[imax+1])
+  let fpeak = freq[imax]
+  if den < 0
+    let fpeak = exp(ln(freq[imax]) + 0.5 * (ln(freq[imax+1]) - ln(freq[imax])) * (ln(mag[imax-1]) - ln(mag[imax+1])) / den)
+  end
+  echo "info: code $&probe coarse centre $&fpeak Hz"
+  if fpeak > target
+    let lo = probe
+  else
+    let hi = probe
+  end
+  destroy all
+end
+
+let best = lo
+let besterr = 1e9
+foreach side lo hi
+  let probe = $side
+  alterparam code=$&probe
+  reset
+  ac lin 301 3.88meg 4.12meg
+  let mag = abs(v(xdut.v1p) - v(xdut.v1n))
+  let freq = real(frequency)
+  let imax = 1
+  let i = 1
+  while i < length(mag) - 1
+    if mag[i] > mag[imax]
+      let imax = i
+    end
+    let i = i + 1
+  end
+  let fpeak = freq[imax]
+  let den = mag[imax-1] - 2 * mag[imax] + mag[imax+1]
+  if den < 0
+    let fpeak = freq[imax] + 0.5 * (freq[imax+1] - freq[imax]) * (mag[imax-1] - mag[imax+1]) / den
+  end
+  let err = abs(fpeak / target - 1)
+  echo "info: code $&probe centre $&fpeak Hz"
+  if err < besterr
+    let besterr = err
+    let best = probe
+  end
+  destroy all
+end
+let best_code = best
+print best_code
+
+alterparam code=$&best
+reset
 save clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n vsupply#branch
 tran 0.1n $&tstop 0 0.25n
 let v1p = v(xdut.v1p)

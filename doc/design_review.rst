@@ -9,7 +9,9 @@ The architecture was reviewed before any design work by reviewers who had no
 part in it and saw only the requirements and the architecture. Their findings
 were fixed in the architecture, and each is kept below with the test or run
 that covers it. A second review of the architecture added three cases (R1 to
-R3), which were checked by the shortest simulation that could show them. Where the covering part is not built
+R3), and a third reading of the changed architecture five more (R4 to R8).
+Each was checked by the shortest simulation that could show it, or by
+recomputing its numbers. Where the covering part is not built
 yet, the table says so, and the item stands in ``signoff/pending``.
 
 The findings are listed below by tag.
@@ -110,27 +112,73 @@ The findings are listed below by tag.
    * - R1
      - With a quiet input the bitstream falls into a pattern with no energy at
        f_A or f_B, so n_A = n_B = 0 and the code never leaves a 10% detuning.
+       Reproduced on the tuner's stand-in loop, also with the -6 dBFS tone
+       from the low start (locked at code 68).
      - serious
-     - Pseudo-random dither into the loop whenever n_A + n_B falls below a
-       floor. Not built yet.
-     - Shown on the tuner's stand-in loop: case
-       ``settles_from_above_quiet_input`` stays at its start code, and
-       ``settles_from_below`` locks into an fs/4 pattern at code 69 even with
-       the tone. Both are listed misses, and the dither is in
-       ``signoff/pending``.
+     - ``notch_tuner`` drives a seeded LFSR dither and its enable into the
+       comparator, which shifts the threshold by a current into its input
+       nodes. A block with n_A + n_B below 2^14 is left out of its group and
+       turns the dither on for four blocks.
+     - Tuner testbench cases ``settles_from_below``,
+       ``settles_from_above_quiet_input``, ``settles_from_below_quiet_input``,
+       ``below_floor_takes_no_step``, ``dither_on_below_floor``,
+       ``dither_off_above_floor`` and ``dither_off_once_settled_with_tone``
+       (``make test``). The model's tuning rows with no input come with the
+       model.
    * - R2
      - With C0 outside the switched share, the R_on C lead covers only part of
        the capacitance and abs(Q) falls to about 40 at slow and 85 C.
      - serious
-     - C0 sits behind an always-on NMOS switch scaled to the same R_on C as
-       the bits.
+     - C0 sits behind always-on NMOS switches scaled to the same R_on C as
+       the bits (already in the first circuit).
      - The resonator_q row (trim.q_abs) at every corner and both temperature
-       ends. The model's Q against the transistors' comes with the model.
+       ends. The model's Q against trim's comes with the model, and stands in
+       ``signoff/pending``.
    * - R3
      - A row that binds on the extracted layout can pass on the schematic when
-       its drawn cell's analog configuration runs only one row.
+       its drawn cell's layout key is missing from the models configuration.
      - serious
-     - Each analog configuration will run every row that binds on its
-       extracted layout at all corners and temperatures, and the delay row
-       will extract comparator, clocking and DAC together.
-     - Not built yet: no cell is drawn. Listed in ``signoff/pending``.
+     - Every drawn cell has its layout key in ``signoff/ctbpsd.toml``, so the
+       locked rows simulate its extraction. Each drawn cell also has a
+       configuration of kind analog with DRC, LVS and one row.
+     - The layout keys of ``signoff/ctbpsd.toml``, the view column of the
+       README's results, and ``signoff run`` of every configuration in CI.
+   * - R4
+     - A dither step of 0.6 of the pattern's amplitude (0.35 of R I_u/2) is
+       smaller than the locked loop's abs(y) at the decisions, so it flips no
+       decision and the lock holds.
+     - serious
+     - The largest locked abs(y) on the stand-in loop is 0.58 of R I_u/2 (no
+       input, from the high start). The step is at least 1.3 times that,
+       0.76 of R I_u/2, which is 91 mV at v1 single-ended.
+     - The dither_step row (dither_step.dither_step_mv, at least 91 mV at
+       every corner and both temperature ends) and the stand-in cases of R1.
+   * - R5
+     - A dither bit launched on the rising edge switches its current inside
+       the comparator's integration window.
+     - moderate
+     - The dither and its enable are retimed on the falling edge by kit flops
+       on the inverted clock in ``clocking``.
+     - The dither_step bench, whose dither bit toggles every clock through
+       those flops.
+   * - R6
+     - Q compared as a ratio fails a correct design near full compensation,
+       where 1/Q is small and changes sign.
+     - serious
+     - The model's Q is compared with trim's as excess phase,
+       abs(1/Q_model - 1/Q_trim) at most 0.002, with abs(Q_model) at least 150.
+     - Comes with the model. Listed in ``signoff/pending``.
+   * - R7
+     - One short unit among the 64 of bit 6 moves the merged device by 0.3%,
+       inside the 1% that LVS allows.
+     - minor
+     - The planted layout fault shortens the single unit of bit 0.
+     - The fault of the cap_array configuration, caught by its lvs.
+   * - R8
+     - The modulator bench is about 450 MOS, not 250, so a limit set from the
+       plan's count could time out once extracted.
+     - minor
+     - The bench's limit is set from a measured run on the extracted
+       netlists.
+     - The modulator bench's ``minutes`` in ``signoff/ctbpsd.toml`` and the CI
+       wall time in the README.
