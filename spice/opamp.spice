@@ -78,15 +78,4 @@ xncmctl   cmsrc   cmctl   vss     vss     sg13_lv_nmos w=6u    l=0.5u ng=2   $ t
 xncmdcas  cmdump  vcasn   dumpsrc vss     sg13_lv_nmos w=6u    l=0.2u ng=2
 xncmdump  dumpsrc cmdump  vss     vss     sg13_lv_nmos w=6u    l=0.5u ng=2
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-xwoutp    outp    vss     cparasitic c=10f                                   $ drains, Miller cap and sense
-xwoutn    outn    vss     cparasitic c=10f
-xwstage1p stage1p vss     cparasitic c=5f                                    $ pair to output stage gate
-xwstage1n stage1n vss     cparasitic c=5f
-xwtail    tail    vss     cparasitic c=5f                                    $ tail to both pair halves
-xwcmctl   cmctl   vss     cparasitic c=5f                                    $ across both load gates
-
 .ends opamp
