@@ -74,11 +74,4 @@ xndhzn ghzn   nhzn   vss    vss  sg13_lv_nmos w=0.3u l=0.5u
 xpdhzd ghzd   en_hrz vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 xndhzd ghzd   en_hrz vss    vss  sg13_lv_nmos w=0.3u l=0.5u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-xwarz  arz    vss    cparasitic c=3f                            $ cascode to three switches
-xwahz  ahz    vss    cparasitic c=3f
-
 .ends dac
