@@ -57,7 +57,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
-$(BUILD)/layout/resonator.gds: $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds
+$(BUILD)/layout/resonator.gds: $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds \
+                              $(BUILD)/layout/servo.gds
 
 # ------------------------------------------------------------------------------
 # Tests

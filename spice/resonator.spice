@@ -70,19 +70,4 @@ xbdio  pbias  pbias  vdd  vdd  sg13_lv_pmos w=8u l=2u ng=4   $ 10 uA, four 2.5 u
 xbam1  ibamp1 pbias  vdd  vdd  sg13_lv_pmos w=8u l=2u ng=4   $ 10 uA into opamp 1
 xbam2  ibamp2 pbias  vdd  vdd  sg13_lv_pmos w=8u l=2u ng=4   $ 10 uA into opamp 2
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-xw1p   i1p   vss  cparasitic c=20f  $ summing node, opamp to arrays and resistors
-xw1n   i1n   vss  cparasitic c=20f
-xw2p   i2p   vss  cparasitic c=20f
-xw2n   i2n   vss  cparasitic c=20f
-xwo1p  v1p   vss  cparasitic c=30f  $ output, opamp to arrays and resistors
-xwo1n  v1n   vss  cparasitic c=30f
-xwo2p  v2p   vss  cparasitic c=30f
-xwo2n  v2n   vss  cparasitic c=30f
-xwc1   ctrl1 vss  cparasitic c=10f  $ sink gate line
-xwc2   ctrl2 vss  cparasitic c=10f
-
 .ends resonator
