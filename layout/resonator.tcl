@@ -39,12 +39,15 @@ set out_top 34.0
 # opamp pins, relative to the opamp's origin: net, x, top of its metal4
 set opamp_pins {outp -36.2 -13.9 ibias -35.6 -42.145 inp -30.8 -3.095 inn 30.8 -2.495 outn 34.4 -12.5}
 
-# metal3 tracks of the band
+# metal3 tracks of the band. Grounded shields part the outputs of each
+# integrator from the other's, and both from the summing nodes: 35 fF from
+# v2p to i1p across neighbouring tracks had moved 1/Q by 0.007.
 set track_y [dict create \
     code6 105.0 code5 104.0 code4 103.0 code3 102.0 code2 101.0 code1 100.0 code0 99.0 \
-    v1n 97.5 v1p 96.5 v2n 95.5 v2p 94.5 \
-    i1p 93.5 i1n 92.5 i2p 91.5 i2n 90.5 \
-    ctrl1 89.0 ctrl2 88.0 ref 87.0 pbias 86.0 ibamp1 85.0 ibamp2 84.0 ibias 83.0]
+    v1n 97.0 v1p 96.0 v2n 94.0 v2p 93.0 \
+    i1p 91.0 i1n 90.0 i2p 88.0 i2n 87.0 \
+    ctrl1 85.0 ctrl2 84.0 ref 83.0 pbias 82.0 ibamp1 81.0 ibamp2 80.0 ibias 79.0]
+set shield_y {98.0 95.0 92.0 89.0 86.0}
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -526,6 +529,12 @@ pin vss m1 $left_edge 20.0 [expr {$left_edge + 1.5}] 20.5
 pin vdd m2 -4.0 90.0 -2.5 90.5
 
 draw_tracks
+
+# shields, tied to the vss strap at the left edge
+foreach y $shield_y {
+    hwire m3 [expr {$left_edge + 0.5}] [expr {$right_edge - 0.5}] $y 0.4
+    stack 1 3 [expr {$left_edge + 0.75}] $y
+}
 
 # ------------------------------------------------------------------------------
 # Output
