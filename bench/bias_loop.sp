@@ -5,7 +5,10 @@ bias_loop: loop gain of the summing-node servos
 
 * The resonator is rebuilt here from its cells, because a probe cannot be put
 * inside a subcircuit. Its wiring and element sizes follow spice/resonator.spice
-* and must be kept in step with it.
+* and must be kept in step with it. The opamp, cap_array and servo instances
+* simulate their extracted layouts, while the rebuilt wiring, the resistors,
+* sinks, reference and bias stay schematic, with estimated wire loads in place
+* of the core's drawn routing.
 
 .include spice/servo.spice
 
@@ -119,7 +122,11 @@ iprb2  0     ctrl2 dc 0 ac 0
 * Clock held low, so the comparator sits in reset with its input sinks on.
 vclk   clks  0     0
 rclk   clks  clk   1k
-xcmp   v1p v1n clk cmpp cmpn ibcmp vdd 0 comparator
+vdith  diths 0     0
+rdith  diths dith  1k
+vdien  diens 0     0
+rdien  diens dien  1k
+xcmp   v1p v1n clk dith dien cmpp cmpn ibcmp vdd 0 comparator
 
 * Both DAC sources steered to their dumps.
 vdrz   drzs  0     {vdd}

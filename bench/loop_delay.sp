@@ -44,11 +44,18 @@ rinn   sinn   cinn   100
 * Device under test
 * ------------------------------------------------------------------------------
 
-xcmp   cinp   cinn   ck     outp   outn   ibc    vdd    vss    comparator
-xclk   ck     outp   outn   d_rz   d_rzb  d_hrz  d_hrzb en_rz  en_hrz dout   vdd    vss    clocking
+xcmp   cinp   cinn   ck     dq     deq    outp   outn   ibc    vdd    vss    comparator
+xclk   ck     outp   outn   d_rz   d_rzb  d_hrz  d_hrzb en_rz  en_hrz dout
++      dith   dithen dq     deq    vdd    vss    clocking
 xdac   d_rz   d_rzb  d_hrz  d_hrzb en_rz  en_hrz dacp   dacn   ibd    vdd    vss    dac
 
 xtun   tunq   ck     dout   high   vdd    vss    sg13g2_dfrbpq_1   $ the tuner's input register
+
+* dither off, as the tuner leaves it with a loud input
+vdith  sdith  0      0
+rdith  sdith  dith   1k
+vdien  sdien  0      0
+rdien  sdien  dithen 1k
 
 * ------------------------------------------------------------------------------
 * Routes between the cells, as in the analog top
@@ -63,6 +70,8 @@ xwhzb  d_hrzb vss    cparasitic c=10f
 xwenr  en_rz  vss    cparasitic c=10f
 xwenh  en_hrz vss    cparasitic c=10f
 xwdo   dout   vss    cparasitic c=10f                           $ bitstream to the tuner
+xwdq   dq     vss    cparasitic c=5f                            $ retimed dither to comparator
+xwdeq  deq    vss    cparasitic c=5f
 xwdp   dacp   vss    cparasitic c=15f                           $ DAC to summing node, 60 um
 xwdn   dacn   vss    cparasitic c=15f
 

@@ -54,7 +54,10 @@ rcode0 scode0 code0  1k
 * ------------------------------------------------------------------------------
 
 * The wiring and every size below follow spice/resonator.spice and must be
-* kept in step with it. Only the probes at the opamp outputs are added, and
+* kept in step with it. The opamp, cap_array and servo instances simulate
+* their extracted layouts, while the rebuilt wiring, the resistors, sinks,
+* reference and bias stay schematic, with the estimated wire loads below in
+* place of the core's drawn routing. Only the probes at the opamp outputs are added, and
 * the opamps take their supply from their own source so that it can be read.
 
 * integrator 1
@@ -134,7 +137,11 @@ renhrz senhrz enhrz  1k
 * comparator with its clock held low (reset)
 vclk   sclk   0      0
 rclk   sclk   clk    50
-xcmp   v1p    v1n    clk    cmpp   cmpn   ibcmp  vdd    vss    comparator
+vdith  sdith  0      0
+rdith  sdith  dith   1k
+vdien  sdien  0      0
+rdien  sdien  dithen 1k
+xcmp   v1p    v1n    clk    dith   dithen cmpp   cmpn   ibcmp  vdd    vss    comparator
 * stand-in for clocking, whose register would sit metastable at the operating point
 xwcmpp cmpp   vss    cparasitic c=10f                                   $ clocking inputs and wire
 xwcmpn cmpn   vss    cparasitic c=10f

@@ -77,7 +77,11 @@ xres   inp inn i1p i1n v1p v1n v2p v2n
 * Clock held low, so the comparator sits in reset with its input sinks on.
 vclk   clks  0     0
 rclk   clks  clk   1k
-xcmp   v1p v1n clk cmpp cmpn ibcmp vdd 0 comparator
+vdith  diths 0     0
+rdith  diths dith  1k
+vdien  diens 0     0
+rdien  diens dien  1k
+xcmp   v1p v1n clk dith dien cmpp cmpn ibcmp vdd 0 comparator
 
 * Both DAC sources steered to their dumps.
 vdrz   drzs  0     pwl(0 0 1u {vdd})

@@ -2,7 +2,8 @@
 * clocking.spice  DAC pulse timing, HRZ register and bitstream output
 * ==============================================================================
 
-.subckt clocking clk outp outn d_rz d_rzb d_hrz d_hrzb en_rz en_hrz dout vdd vss
+.subckt clocking clk outp outn d_rz d_rzb d_hrz d_hrzb en_rz en_hrz dout dither dither_en
++                dither_q dither_en_q vdd vss
 
 * ------------------------------------------------------------------------------
 * Loop delay
@@ -53,6 +54,17 @@ xdhz   d_hrz  hq     vdd    vss  sg13g2_buf_2
 xdhzb  d_hrzb hqn    vdd    vss  sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
+* Dither retiming
+* ------------------------------------------------------------------------------
+
+* The tuner's bits change after the rising edge. Taken again at the falling
+* edge, the dither current has half a period to settle before the comparator
+* samples.
+
+xdreg  dither_q    dqn    ckn    dither    vdd    vdd  vss  sg13g2_dfrbp_1
+xereg  dither_en_q deqn   ckn    dither_en vdd    vdd  vss  sg13g2_dfrbp_1
+
+* ------------------------------------------------------------------------------
 * Bitstream
 * ------------------------------------------------------------------------------
 
@@ -66,7 +78,7 @@ xdout  dout   hq     vdd    vss  sg13g2_buf_2
 * ------------------------------------------------------------------------------
 
 xwck9  ck9    vss    cparasitic c=2f                            $ delayed clock to both enable drivers
-xwckn  ckn    vss    cparasitic c=2f                            $ inverted clock to the register
+xwckn  ckn    vss    cparasitic c=4f                            $ inverted clock to three registers
 xwhq   hq     vss    cparasitic c=3f                            $ register output to two buffers
 
 .ends clocking

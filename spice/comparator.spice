@@ -6,7 +6,7 @@
 * Voltage CMOS Continuous-Time Filters and Continuous-Time Sigma-Delta
 * Modulators, sections 6.2.2 and 7.3.3.
 
-.subckt comparator inp inn clk outp outn ibias vdd vss
+.subckt comparator inp inn clk dither dither_en outp outn ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -39,6 +39,13 @@ xmsq   s2     q      dsq    vss  sg13_lv_nmos w=8u l=4u ng=2    $ quarter-scale 
 xrsq   dsq    vss    vss    rppd w=0.5u l=28.5u b=0             $ 14.8 kOhm, four times the sinks'
 xcq    q      vss    cap_cmim w=18u l=18u                       $ 0.5 pF, dominant pole of the servo
 
+* While the dither is on, its current adds I_d/2 to each input node at the
+* threshold. An eighth of it into the replica raises both sinks by I_d/2, so
+* the common-gate devices keep their bias there and the decision is no slower.
+
+xmpr   dr     pm     vdd    vdd  sg13_lv_pmos w=1.06u l=4u      $ I_d/8, 1.35 uA
+xswr   dr     dither_en s2  vss  sg13_lv_nmos w=0.5u l=0.13u    $ replica share only while the dither is on
+
 * ------------------------------------------------------------------------------
 * Resistive inputs
 * ------------------------------------------------------------------------------
@@ -54,6 +61,35 @@ xmsn   sn     q      dsn    vss  sg13_lv_nmos w=32u l=4u ng=8   $ 23 uA sink
 xrsn   dsn    vss    vss    rppd w=3u l=42.5u b=0               $ 3.7 kOhm degeneration
 xmcp   dp     vcg    sp     vss  sg13_lv_nmos w=6u l=2u ng=2    $ 8 uA, 1/gm near 7 kOhm
 xmcn   dn     vcg    sn     vss  sg13_lv_nmos w=6u l=2u ng=2    $ 8 uA
+
+* ------------------------------------------------------------------------------
+* Dither current
+* ------------------------------------------------------------------------------
+
+* The current is steered into sp or sn, or into a dump held near them while
+* the dither is off, so the source never turns off. The dump is an rppd fed by
+* the fixed current, as the common-gate replica is, so it tracks the input
+* nodes over corners.
+
+xmpd   dd     pm     vdd    vdd  sg13_lv_pmos w=8.45u l=4u ng=2 $ I_d 10.8 uA, step I_d x 20 kOhm differential
+xswp   dd     gdp    sp     vss  sg13_lv_nmos w=1u l=0.13u      $ into sp while dither is 1, favours outp
+xswn   dd     gdn    sn     vss  sg13_lv_nmos w=1u l=0.13u      $ into sn
+xswd   dd     gdd    ddump  vss  sg13_lv_nmos w=1u l=0.13u      $ to the dump
+xrdd   ddump  vss    vss    rppd w=0.5u l=53u b=0               $ 27.8 kOhm, 60 kOhm x 5 uA / I_d
+
+* The drivers turn on fast and off slowly, so a switch closes before the one
+* it relieves opens and dd never floats up.
+
+xdinv  ditherb dither    vdd       vss  sg13g2_inv_1
+xdnp   ndp    dither    dither_en vdd  vss  sg13g2_nand2_1
+xdnn   ndn    ditherb   dither_en vdd  vss  sg13g2_nand2_1
+
+xpdp   gdp    ndp    vdd    vdd  sg13_lv_pmos w=1u l=0.13u      $ fast turn-on
+xndp   gdp    ndp    vss    vss  sg13_lv_nmos w=0.3u l=0.5u     $ slow turn-off
+xpdn   gdn    ndn    vdd    vdd  sg13_lv_pmos w=1u l=0.13u
+xndn   gdn    ndn    vss    vss  sg13_lv_nmos w=0.3u l=0.5u
+xpdd   gdd    dither_en vdd vdd  sg13_lv_pmos w=1u l=0.13u
+xndd   gdd    dither_en vss vss  sg13_lv_nmos w=0.3u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Integrating stage
@@ -96,16 +132,5 @@ xisa   setb   oa     vdd    vss  sg13g2_inv_1
 xisb   resetb ob     vdd    vss  sg13g2_inv_1
 xsrp   outp   setb   outn   vdd  vss  sg13g2_nand2_1
 xsrn   outn   resetb outp   vdd  vss  sg13g2_nand2_1
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-xwdp   dp     vss    cparasitic c=2f                            $ common-gate drain to latch gate
-xwdn   dn     vss    cparasitic c=2f
-xwoa   oa     vss    cparasitic c=2f                            $ latch node to inverter
-xwob   ob     vss    cparasitic c=2f
-xwsp   sp     vss    cparasitic c=3f                            $ input resistor to sink and common gate
-xwsn   sn     vss    cparasitic c=3f
 
 .ends comparator

@@ -4,7 +4,7 @@
 
 .include resonator.spice
 
-.subckt ctbpsd inp inn clk code6 code5 code4 code3 code2 code1 code0 ibias dout vdd vss
+.subckt ctbpsd inp inn clk code6 code5 code4 code3 code2 code1 code0 dither dither_en ibias dout vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias distribution
@@ -33,8 +33,9 @@ xclkb  clkint clk    vdd    vss  sg13g2_buf_4                  $ one buffer time
 
 xres   inp inn i1p i1n v1p v1n v2p v2n
 +      code6 code5 code4 code3 code2 code1 code0 ibres vdd vss resonator
-xcmp   v1p v1n clkint outp outn ibcmp vdd vss comparator
-xclock clkint outp outn d_rz d_rzb d_hrz d_hrzb en_rz en_hrz dout vdd vss clocking
+xcmp   v1p v1n clkint dither_q dither_en_q outp outn ibcmp vdd vss comparator
+xclock clkint outp outn d_rz d_rzb d_hrz d_hrzb en_rz en_hrz dout
++      dither dither_en dither_q dither_en_q vdd vss clocking
 xdac   d_rz d_rzb d_hrz d_hrzb en_rz en_hrz i1p i1n ibdac vdd vss dac
 
 * ------------------------------------------------------------------------------
@@ -54,5 +55,7 @@ xwenr  en_rz  vss  cparasitic c=10f
 xwenh  en_hrz vss  cparasitic c=10f
 xwop   outp   vss  cparasitic c=5f   $ comparator to clocking
 xwon   outn   vss  cparasitic c=5f
+xwdq   dither_q    vss  cparasitic c=5f   $ clocking to comparator
+xwdeq  dither_en_q vss  cparasitic c=5f
 
 .ends ctbpsd
