@@ -18,7 +18,7 @@ RTL        := rtl/notch_tuner.sv rtl/cosine_table.svh
 TUNER_TEST := tests/tuner/modulator_standin.sv tests/tuner/tb_notch_tuner.sv
 
 .PHONY: all rtl layout test test-units test-tuner test-generated logic-reset \
-        bench modulator crossings plots signoff pending clean
+        bench modulator crossings plots layout-plot signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -99,6 +99,12 @@ PLOT_RUN ?= $(BUILD)/sim/modulator-tt/spec/modulator/tt
 
 plots:
 	tclsh tools/plot_modulator.tcl $(PLOT_RUN) doc/plots/modulator_tt.png
+
+# Picture of the drawn core, from its GDS (KLayout's Python module)
+PYTHON_EXE ?= python3
+
+layout-plot: $(BUILD)/layout/resonator.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/resonator_layout.png 1200
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI
