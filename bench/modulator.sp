@@ -19,8 +19,9 @@ modulator: ctbpsd at this corner's best code, -6 dBFS tone near 4 MHz, 128 clock
 * The best code is searched first on the modulator itself, by AC runs with
 * the clock held low (the comparator in reset), as trim does on the resonator.
 * The centre falls as the code rises: a binary search on the peak of a log
-* sweep brackets 4 MHz, and a linear sweep of both bracketing codes picks the
-* nearer one.
+* sweep brackets 4 MHz, and linear sweeps of the bracketing codes pick the
+* nearest one. Each AC point of the extracted modulator costs about 0.2 s, so
+* the sweeps are coarse (2.3% and 0.1% a point, each peak interpolated).
 
 .control
 set noaskquit
@@ -38,7 +39,7 @@ while hi - lo > 1
   let probe = floor((lo + hi) / 2)
   alterparam code=$&probe
   reset
-  ac dec 1000 2.0meg 8.5meg
+  ac dec 100 2.0meg 8.5meg
   let mag = abs(v(xdut.v1p) - v(xdut.v1n))
   let freq = real(frequency)
   let imax = 1
@@ -63,13 +64,23 @@ while hi - lo > 1
   destroy all
 end
 
+* The coarse peaks can misplace the bracket by a code, so its neighbours are
+* swept too.
 let best = lo
 let besterr = 1e9
-foreach side lo hi
+let below = lo - 1
+let above = hi + 1
+if below < 0
+  let below = 0
+end
+if above > 127
+  let above = 127
+end
+foreach side below lo hi above
   let probe = $side
   alterparam code=$&probe
   reset
-  ac lin 301 3.88meg 4.12meg
+  ac lin 61 3.88meg 4.12meg
   let mag = abs(v(xdut.v1p) - v(xdut.v1n))
   let freq = real(frequency)
   let imax = 1

@@ -75,7 +75,10 @@ The findings are listed below by tag.
        layout fault had nothing to fail.
      - serious
      - Every drawn cell gets a configuration of kind analog.
-     - Not built yet: no cell is drawn. Listed in ``signoff/pending``.
+     - ``signoff/opamp.toml``, ``cap_array.toml``, ``servo.toml``,
+       ``resonator.toml``, ``comparator.toml``, ``clocking.toml`` and
+       ``dac.toml``, each with DRC, LVS and one row, run in CI. The planted
+       short unit of bit 0 fails the lvs of ``cap_array.toml``.
    * - DR7
      - The SNDR budget left out the notch floor of a finite Q and allowed the
        code 1.5 steps from 4 MHz, about 47 dB in all.

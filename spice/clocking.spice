@@ -10,8 +10,10 @@
 * ------------------------------------------------------------------------------
 
 * Both pulses start from the clock alone, so a late decision shortens no pulse.
-* The chain gives 2.9 ns from clk to the DAC current at tt, 2.0 ns at fast and
-* -40 C, and must stay longer than the comparator's 1.4 ns there.
+* The chain must stay longer than the comparator's decision at fast and -40 C
+* and within the loop delay at slow and 85 C. Six slow and three fast cells
+* give the enable 1.8 to 4.2 ns after clk on the drawn cell, where its own
+* wiring adds 5 to 8% to the cells' schematic delays.
 
 xdl1   ck1    clk    vdd    vss  sg13g2_dlygate4sd3_1
 xdl2   ck2    ck1    vdd    vss  sg13g2_dlygate4sd3_1
@@ -19,8 +21,8 @@ xdl3   ck3    ck2    vdd    vss  sg13g2_dlygate4sd3_1
 xdl4   ck4    ck3    vdd    vss  sg13g2_dlygate4sd3_1
 xdl5   ck5    ck4    vdd    vss  sg13g2_dlygate4sd3_1
 xdl6   ck6    ck5    vdd    vss  sg13g2_dlygate4sd3_1
-xdl7   ck7    ck6    vdd    vss  sg13g2_dlygate4sd3_1
-xdl8   ck8    ck7    vdd    vss  sg13g2_dlygate4sd3_1
+xdl7   ck7    ck6    vdd    vss  sg13g2_dlygate4sd1_1
+xdl8   ck8    ck7    vdd    vss  sg13g2_dlygate4sd1_1
 xdl9   ck9    ck8    vdd    vss  sg13g2_dlygate4sd1_1
 
 * ------------------------------------------------------------------------------
@@ -72,13 +74,5 @@ xereg  dither_en_q deqn   ckn    dither_en vdd    vdd  vss  sg13g2_dfrbp_1
 * decision taken at the rising edge one period earlier.
 
 xdout  dout   hq     vdd    vss  sg13g2_buf_2
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-xwck9  ck9    vss    cparasitic c=2f                            $ delayed clock to both enable drivers
-xwckn  ckn    vss    cparasitic c=4f                            $ inverted clock to three registers
-xwhq   hq     vss    cparasitic c=3f                            $ register output to two buffers
 
 .ends clocking
