@@ -125,7 +125,7 @@ $(BUILD)/crossings/%:
 	@mkdir -p $(@D)
 	rm -rf $@
 	signoff sim bench/crossings.toml $(firstword $(subst -, ,$*)) \
-	    --corner $(lastword $(subst -, ,$*)) --out $@ -j 1 > $@.log 2>&1
+	    --corner $(lastword $(subst -, ,$*)) --samples 0 --out $@ -j 1 > $@.log 2>&1
 
 # ------------------------------------------------------------------------------
 # Sign-off

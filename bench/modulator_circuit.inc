@@ -77,8 +77,10 @@ xtuner  tunerq clk dout rstn vdd 0 sg13g2_dfrbpq_1    $ the tuner's input regist
 rrstn   vdd    rstn  10k
 
 * A relative tolerance of 1e-3 halves the run. At tt it moved the tone by
-* 0.16 dB and the headroom by 26 mV against 1e-4 (runs of this bench).
-.option reltol=1e-3
+* 0.16 dB and the headroom by 26 mV against 1e-4 (runs of this bench on the
+* schematics). KLU solves the extracted modulator about twice as fast as the
+* default solver (a 15-clock run at tt: 242 s against more than 450 s).
+.option reltol=1e-3 klu
 
 .csparam fin    = {fin}
 .csparam fclk   = {fclk}
