@@ -312,17 +312,6 @@ set sink_d  {xmsd nmos 4.0 4.0 {vss vss} {vss}}
 set row_a_specs [list $sink_d $sink_p $sink_n $sink_n $sink_p $sink_d]
 set row_b_specs [list $sink_d $sink_n $sink_p $sink_p $sink_n $sink_d]
 
-# Common-gate pair ABBA in single fingers with dummies, then the bias
-# devices and the servo replica. Drains face drains and sources face sources
-# across the unit gaps, so that dp and dn see each other and not the other
-# side's source.
-set cg_specs [list \
-    {xmcd nmos 3.0 2.0 {vss vss} {vss}} \
-    {xmcp nmos 3.0 2.0 {sp dp} {vcg}} \
-    {xmcn nmos 3.0 2.0 {dn sn} {vcg}} \
-    {xmcn nmos 3.0 2.0 {sn dn} {vcg}} \
-    {xmcp nmos 3.0 2.0 {dp sp} {vcg}} \
-    {xmcd nmos 3.0 2.0 {vss vss} {vss}}]
 set bias_specs [list \
     {xmcr nmos 3.75 2.0 {srep vcg} {vcg}} \
     {xmcq nmos 1.5 2.0 {s2 q} {vcg}} \
@@ -340,12 +329,6 @@ set switch_specs [list \
     {xswd nmos 1.0 0.13 {ddump dd} {gdd}} \
     {xswp nmos 1.0 0.13 {sp dd} {gdp}} \
     {xswn nmos 1.0 0.13 {dd sn} {gdn}}]
-set nlatch_specs [list \
-    {xmia nmos 1.5 0.4 {vss oa} {dn}} \
-    {xm3  nmos 1.0 0.2 {oa vss} {ob}} \
-    {xm4  nmos 1.0 0.2 {vss ob} {oa}} \
-    {xmib nmos 1.5 0.4 {ob vss} {dp}}]
-
 # PMOS: mirror from pm, drivers, then the precharge and latch devices
 set mirror_specs [list \
     {xmpq pmos 1.6 4.0 {vdd q} {pm}} \
@@ -356,13 +339,6 @@ set mirror_specs [list \
     {xpdd pmos 1.0 0.13 {vdd gdd} {dither_en}} \
     {xpdp pmos 1.0 0.13 {vdd gdp} {ndp}} \
     {xpdn pmos 1.0 0.13 {gdn vdd} {ndn}}]
-set platch_specs [list \
-    {xmpp pmos 0.5 0.13 {vdd dp} {clk}} \
-    {xm5  pmos 1.0 0.2 {t2 oa} {ob}} \
-    {xmt2 pmos 1.0 0.13 {vdd t2 vdd} {clkb clkb}} \
-    {xm6  pmos 1.0 0.2 {ob t2} {oa}} \
-    {xmpn pmos 0.5 0.13 {dn vdd} {clk}}]
-
 proc place {specs centres} {
     set out {}
     foreach spec $specs x $centres {
@@ -372,7 +348,7 @@ proc place {specs centres} {
 }
 
 # Every matched group is centred on one axis, that of the sink rows: sinks,
-# common-gate pair, latch, SR latch gates and input resistors. The other
+# latch core and input resistors. The other
 # devices fill the rows on either side.
 set row_a [place $row_a_specs [group_centres $row_a_specs $x_dev $gap]]
 set row_b [place $row_b_specs [group_centres $row_b_specs $x_dev $gap]]
@@ -387,27 +363,17 @@ proc before {specs gap x} {
     return [place $specs [group_centres $specs [expr {$x - [group_width $specs $gap]}] $gap]]
 }
 
-# Bias, switch and mirror rows are filled from the left. The latch core
-# above them is one NMOS row, the common-gate pair split ABBA about the latch
-# pull-downs, and one PMOS row, both centred on the axis, so that dp, dn, oa
-# and ob stay short.
+# Bias, switch and mirror rows are filled from the left.
 set row_c [place $bias_specs [group_centres $bias_specs $x_dev $gap]]
 set row_d [place $switch_specs [group_centres $switch_specs $x_dev $gap]]
 set row_p [place $mirror_specs [group_centres $mirror_specs $x_dev $gap]]
-set core_specs [concat [lrange $cg_specs 0 2] $nlatch_specs [lrange $cg_specs 3 5]]
-set row_n [centred $core_specs $gap $x_axis]
-set row_q  [centred $platch_specs 1.0 $x_axis]
 
 set std_x0   $x_dev
 set std_list [list \
     xdinv sg13g2_inv_1   0 {A dither   Y ditherb}         $std_x0 \
     xdnp  sg13g2_nand2_1 0 {A dither   B dither_en Y ndp} [expr {$std_x0 + 1.44}] \
     xdnn  sg13g2_nand2_1 0 {A ditherb  B dither_en Y ndn} [expr {$std_x0 + 3.36}] \
-    xckb  sg13g2_inv_1   0 {A clk      Y clkb}            [expr {$std_x0 + 5.28}] \
-    xisa  sg13g2_inv_1   0 {A oa       Y setb}            [expr {$x_axis - 3.36}] \
-    xsrp  sg13g2_nand2_1 0 {A setb     B outn Y outp}     [expr {$x_axis - 1.92}] \
-    xsrn  sg13g2_nand2_1 1 {A resetb   B outp Y outn}     $x_axis \
-    xisb  sg13g2_inv_1   1 {A ob       Y resetb}          [expr {$x_axis + 1.92}]]
+    xckb  sg13g2_inv_1   0 {A clk      Y clkb}            [expr {$std_x0 + 5.28}]]
 set std_width {sg13g2_inv_1 1.44 sg13g2_nand2_1 1.92}
 set std_pins {
     sg13g2_inv_1   {A {0.4675 1.685} Y {0.97 2.0}}
@@ -520,6 +486,300 @@ band_add std.below vss $std_tie_vss
 band_add std.above vdd $std_tie_vdd
 
 # ------------------------------------------------------------------------------
+# Latch core
+# ------------------------------------------------------------------------------
+
+# The latch core is one block mirrored about the axis, the dp half on the left
+# and the dn half on the right. Each half is given once, in um from the axis
+# and from the NMOS and PMOS origins, with the right half's nets; the left
+# half takes the mirrored x and the partner nets. dp, dn, oa and ob never
+# reach a shared band: they run on metal2 in the middle band (h1 to h3) and
+# on metal3 verticals in the gaps between devices.
+set core_swap {dn dp oa ob ob oa sn sp setb resetb xm3 xm4 xmia xmib xmcn xmcp
+               xm5 xm6 xmpn xmpp xisa xisb xsrp xsrn outp outn outn outp}
+set core_half_width 9.4
+
+# {inst type w l nf x cnets params}, x of the device centre
+set core_nmos {
+    {xm3  nmos 1.0 0.2 1 0.6  {vss oa}     {}}
+    {xmia nmos 1.5 0.4 1 2.6  {oa vss}     {}}
+    {xmcn nmos 3.0 2.0 2 6.47 {sn dn sn}   {}}
+}
+set core_pmos {
+    {xm5  pmos 1.0 0.2  1 1.9 {t2 oa}     {}}
+    {xmpn pmos 0.5 0.13 1 3.6 {dn vdd}    {viasrc 0 viadrn 0 gate_to_polycont 0.30}}
+}
+
+proc core_net {side net} {
+    global core_swap
+    if {$side < 0 && [dict exists $core_swap $net]} {
+        return [dict get $core_swap $net]
+    }
+    return $net
+}
+
+proc core_x {side x} {
+    global x_axis
+    return [expr {$x_axis + $side * $x}]
+}
+
+# terminals on the shared bands, right half: {band net x}
+set core_taps {
+    core.below sn   4.09
+    core.below sn   8.85
+    core.below vcg  5.28
+    core.below vcg  7.66
+    core.below vss  9.3
+    core.above clk  3.6
+    core.above vdd  4.2
+    core.above setb 2.89
+    core.above outn 0.475
+    core.above outp 0.96
+    core.above setb 1.435
+}
+
+proc core_collect {} {
+    global core_taps
+    foreach side {-1 1} {
+        foreach {band net x} $core_taps {
+            band_add $band [core_net $side $net] [core_x $side $x]
+        }
+    }
+    global x_axis
+    band_add core.above clkb $x_axis
+    band_add core.above vss [core_x -1 7.0]
+    band_add core.above vss [core_x 1 7.0]
+    band_add std.below vdd $x_axis
+}
+
+# A stub may come from either side of its band, so it covers both its own
+# track and the partner's.
+proc core_stub {band net x y} {
+    set yt [track_y $band $net]
+    set ys [stub_y $band $net]
+    vwire m2 $x $y $yt
+    vwire m2 $x $y $ys
+    via 2 $x $yt
+}
+
+# Draws the block from $y, the bottom of its lower band, and returns the top
+# of its upper band.
+proc core_draw {y} {
+    global band_y core_nmos core_pmos x_axis core_half_width stdcell_gds
+    set below [band_height core.below]
+    dict set band_y core.below [list [expr {$y + $below}] -1]
+    set y_ntap [expr {$y + $below + 0.8}]
+    set yn [expr {$y_ntap + 0.9 + 1.595}]
+    set h1 [expr {$yn + 2.3}]
+    set h2 [expr {$yn + 2.9}]
+    set h3 [expr {$yn + 3.5}]
+    set y_ptap [expr {$yn + 3.0}]
+    set yp [expr {$y_ptap + 1.495}]
+    set y_above [expr {$yp + 1.5}]
+    dict set band_y core.above [list $y_above 1]
+
+    foreach side {-1 1} {
+        # NMOS
+        foreach spec $core_nmos {
+            lassign $spec inst type w l nf x cnets extra
+            set params [list w $w l $l nf $nf botc 0 doports 0 {*}$extra]
+            device [core_net $side $inst] sg13_lv_$type [core_x $side $x] $yn $params
+        }
+        # PMOS
+        foreach spec $core_pmos {
+            lassign $spec inst type w l nf x cnets extra
+            set params [list w $w l $l nf $nf botc 0 doports 0 {*}$extra]
+            device [core_net $side $inst] sg13_lv_$type [core_x $side $x] $yp $params
+        }
+
+        # vss drops of the pull-downs
+        foreach x {0.31 2.99} {
+            set xs [core_x $side $x]
+            rect m1 [expr {$xs - 0.08}] $y_ntap [expr {$xs + 0.08}] [expr {$yn - 0.3}]
+        }
+
+        # sources and gates of the common-gate device
+        foreach x {4.09 8.85} {
+            core_stub core.below [core_net $side sn] [core_x $side $x] [expr {$yn - 0.1}]
+        }
+        foreach x {5.28 7.66} {
+            core_stub core.below vcg [core_x $side $x] [expr {$yn + 1.625}]
+        }
+        set xt [core_x $side 9.3]
+        via 1 $xt $y_ntap
+        core_stub core.below vss $xt $y_ntap
+
+        # The latch node of a half (oa on the right) runs on h3 there and
+        # the other on h2. Drains of xm3 and xmia join in their gap.
+        hwire m2 [core_x $side 0.89] [core_x $side 2.21] [expr {$yn - 0.1}] 0.2
+        foreach {x y_from yt} [list \
+                1.55 [expr {$yn - 0.1}] $h3 \
+                2.19 [expr {$yp - 0.1}] $h3 \
+                2.75 [expr {$yp + 0.625}] $h2] {
+            set xs [core_x $side $x]
+            via 2 $xs $y_from
+            vwire m3 $xs $y_from $yt
+            via 2 $xs $yt
+        }
+        rect m3 [expr {[core_x $side 2.19] - 0.15}] [expr {$yp - 0.25}] \
+            [expr {[core_x $side 2.19] + 0.15}] [expr {$yp + 0.45}]
+
+        # gates of xm3 and xm5 out to their verticals
+        set xj [core_x $side 0.9]
+        set xa [core_x $side 0.5]
+        set xb [core_x $side 1.045]
+        rect m2 [expr {min($xa, $xb)}] [expr {$yn + 0.48}] [expr {max($xa, $xb)}] [expr {$yn + 0.77}]
+        via 2 $xj [expr {$yn + 0.625}]
+        vwire m3 $xj [expr {$yn + 0.625}] $h2
+        via 2 $xj $h2
+        hwire m2 [core_x $side 1.9] [core_x $side 2.75] [expr {$yp + 0.625}] 0.2
+
+        # metal2 area at the narrow pads
+        rect m2 [expr {[core_x $side 2.6] - 0.13}] [expr {$yn + 0.73}] \
+            [expr {[core_x $side 2.6] + 0.13}] [expr {$yn + 1.29}]
+        rect m2 [expr {[core_x $side 3.345] - 0.13}] [expr {$yp - 1.1}] \
+            [expr {[core_x $side 3.345] + 0.13}] [expr {$yp - 0.54}]
+
+        # dn: drain of xmcn, gate of xmia, precharge drain
+        foreach {x y_from} [list 2.6 [expr {$yn + 0.875}] 6.47 [expr {$yn - 0.1}]] {
+            set xs [core_x $side $x]
+            via 2 $xs $y_from
+            vwire m3 $xs $y_from $h1
+            via 2 $xs $h1
+        }
+        set xs [core_x $side 3.345]
+        set y_via [expr {$yp - 0.685}]
+        rect m1 [expr {$xs - 0.15}] [expr {$yp - 0.835}] [expr {$xs + 0.15}] [expr {$yp - 0.135}]
+        via 1 $xs $y_via
+        via 2 $xs $y_via
+        vwire m3 $xs $y_via $h1
+        via 2 $xs $h1
+        hwire m2 [core_x $side 2.6] [core_x $side 6.47] $h1 0.2
+
+        # t2 from xm5 to xmt2
+        hwire m2 [core_x $side 0.51] [core_x $side 1.61] [expr {$yp - 0.1}] 0.2
+
+        # vdd drops and tie of the precharge and xmt2
+        set xs [core_x $side 3.855]
+        rect m1 [expr {$xs - 0.15}] $y_ptap [expr {$xs + 0.15}] [expr {$yp - 0.135}]
+        set xt [core_x $side 4.2]
+        via 1 $xt $y_ptap
+        core_stub core.above vdd $xt $y_ptap
+
+        # precharge gate
+        core_stub core.above clk [core_x $side 3.6] [expr {$yp + 0.3}]
+    }
+
+    # Crossing of oa and ob at the axis: oa climbs from h2 to h3 at +0.3,
+    # ob drops from h3 to h1 at -0.3 and passes under it to +0.9. Both nets
+    # carry 5.7 um of metal2 and 2.55 um of it on h3, next to the PMOS row.
+    hwire m2 [core_x -1 2.85] [core_x 1 0.3] $h2 0.2
+    hwire m2 [core_x 1 0.3] [core_x 1 2.85] $h3 0.2
+    # oa runs on 0.55 um past h3 here, against the longer crossing of ob, so
+    # that the extracted oa and ob agree within 0.02 fF
+    vwire m3 [core_x 1 0.3] $h2 [expr {$h3 + 0.55}]
+    via 2 [core_x 1 0.3] $h2
+    via 2 [core_x 1 0.3] $h3
+    hwire m2 [core_x -1 2.85] [core_x -1 0.3] $h3 0.2
+    vwire m3 [core_x -1 0.3] $h1 $h3
+    via 2 [core_x -1 0.3] $h3
+    via 2 [core_x -1 0.3] $h1
+    hwire m2 [core_x -1 0.3] [core_x 1 0.9] $h1 0.2
+    via 2 [core_x 1 0.9] $h1
+    hwire m2 [core_x 1 0.9] [core_x 1 2.85] $h2 0.2
+
+    # xmt2, its t2 contacts bridged on metal3 over the vdd contact
+    device xmt2 sg13_lv_pmos $x_axis $yp [list w 1.0 l 0.13 nf 2 botc 0 doports 0 conn_gates 1]
+    foreach x {-0.51 0.51} {
+        via 2 [core_x 1 $x] [expr {$yp - 0.1}]
+    }
+    hwire m3 [core_x -1 0.51] [core_x 1 0.51] [expr {$yp - 0.1}] 0.2
+    rect m1 [expr {$x_axis - 0.08}] $y_ptap [expr {$x_axis + 0.08}] [expr {$yp - 0.5}]
+    rect m2 [expr {$x_axis - 0.355}] [expr {$yp + 0.48}] [expr {$x_axis + 0.355}] [expr {$yp + 0.77}]
+    core_stub core.above clkb $x_axis [expr {$yp + 0.625}]
+
+    # taps and well
+    set saved [units]
+    units microns
+    box values [g [core_x -1 $core_half_width]]um [g [expr {$y_ntap - 0.08}]]um \
+        [g [core_x 1 $core_half_width]]um [g [expr {$y_ntap + 0.08}]]um
+    sg13g2::subconn_draw
+    units {*}$saved
+    rect m1 [expr {[core_x -1 $core_half_width] - 0.05}] [expr {$y_ntap - 0.13}] \
+        [expr {[core_x 1 $core_half_width] + 0.05}] [expr {$y_ntap + 0.13}]
+    set p_half 4.5
+    rect nsc [core_x -1 $p_half] [expr {$y_ptap - 0.08}] [core_x 1 $p_half] [expr {$y_ptap + 0.08}]
+    rect nsd [expr {[core_x -1 $p_half] - 0.07}] [expr {$y_ptap - 0.15}] \
+        [expr {[core_x 1 $p_half] + 0.07}] [expr {$y_ptap + 0.15}]
+    rect m1 [expr {[core_x -1 $p_half] - 0.05}] [expr {$y_ptap - 0.13}] \
+        [expr {[core_x 1 $p_half] + 0.05}] [expr {$y_ptap + 0.13}]
+    rect nwell [expr {[core_x -1 $p_half] - 0.6}] [expr {$y_ptap - 0.6}] \
+        [expr {[core_x 1 $p_half] + 0.6}] [expr {$yp + 1.0}]
+
+    # upper band, then the isolating inverters mirrored above it
+    set y_std [expr {$y_above + [band_height core.above] + 1.0}]
+    foreach side {-1 1} {
+        # SR latch gates back to back on the axis
+        set x0 $x_axis
+        box values 0 0 0 0
+        if {$side < 0} {
+            getcell sg13g2_nand2_1 h child 0 0 parent [g $x0]um [g $y_std]um
+        } else {
+            getcell sg13g2_nand2_1 child 0 0 parent [g $x0]um [g $y_std]um
+        }
+        identify [core_net $side xsrp]
+        foreach {x dy net} {0.475 1.685 outn 0.96 2.2 outp 1.435 1.685 setb} {
+            set xs [core_x $side $x]
+            set ys [expr {$y_std + $dy}]
+            rect via1 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+            rect m2 [expr {$xs - 0.1}] [expr {$ys - 0.145}] [expr {$xs + 0.1}] [expr {$ys + 0.145}]
+            core_stub core.above [core_net $side $net] $xs $ys
+        }
+
+        # isolating inverter outside it
+        set x0 [core_x $side 1.92]
+        box values 0 0 0 0
+        if {$side < 0} {
+            getcell sg13g2_inv_1 h child 0 0 parent [g $x0]um [g $y_std]um
+        } else {
+            getcell sg13g2_inv_1 child 0 0 parent [g $x0]um [g $y_std]um
+        }
+        identify [core_net $side xisa]
+
+        # input from the xm5 drain on metal4
+        set xd [core_x $side 2.19]
+        set xa [g [core_x $side 2.3875]]
+        set ya [expr {$y_std + 1.685}]
+        set yv [expr {$yp + 0.3}]
+        vwire m3 $xd [expr {$yp - 0.1}] $yv
+        via 3 $xd $yv
+        vwire m4 $xd $yv $ya
+        rect m4 [expr {min($xd, $xa) - 0.2}] [expr {$ya - 0.2}] [expr {max($xd, $xa) + 0.2}] [expr {$ya + 0.2}]
+        via 3 $xa $ya
+        via 2 $xa $ya
+        via 1 $xa $ya
+        rect m2 [expr {$xa - 0.13}] [expr {$ya - 0.28}] [expr {$xa + 0.13}] [expr {$ya + 0.28}]
+        rect m3 [expr {$xa - 0.13}] [expr {$ya - 0.28}] [expr {$xa + 0.13}] [expr {$ya + 0.28}]
+
+        # output down to the upper band
+        set xy [core_x $side 2.89]
+        set yy [expr {$y_std + 2.0}]
+        rect via1 [expr {$xy - 0.1}] [expr {$yy - 0.1}] [expr {$xy + 0.1}] [expr {$yy + 0.1}]
+        rect m2 [expr {$xy - 0.1}] [expr {$yy - 0.145}] [expr {$xy + 0.1}] [expr {$yy + 0.145}]
+        core_stub core.above [core_net $side setb] $xy $yy
+    }
+
+    # The vss track is tied at both ends, so that it crosses both inputs.
+    rect m1 [core_x -1 7.3] [expr {$y_std - 0.22}] [core_x 1 7.3] [expr {$y_std + 0.22}]
+    rect m1 [core_x -1 6.72] [expr {$y_std + 3.56}] [core_x 1 6.72] [expr {$y_std + 4.0}]
+    foreach side {-1 1} {
+        via 1 [core_x $side 7.0] $y_std
+        core_stub core.above vss [core_x $side 7.0] $y_std
+    }
+    return [list $y_std [expr {$y_std + 3.78}]]
+}
+
+# ------------------------------------------------------------------------------
 # MOS terminals, in row order
 # ------------------------------------------------------------------------------
 
@@ -528,20 +788,12 @@ row_collect rowb $row_b
 row_collect rowc $row_c
 row_collect rowd $row_d
 row_collect rowp $row_p
-row_collect rown $row_n
-row_collect rowq $row_q
 set tap_left [expr {$x_dev - 1.2}]
-set core_half [expr {[group_width $core_specs $gap] / 2.0 + 0.8}]
-set core_left [expr {$x_axis - $core_half}]
-set core_right [expr {$x_axis + $core_half}]
 foreach row {rowa rowb rowc rowd} {
     band_add $row.below vss [expr {$tap_left + 0.3}]
 }
 band_add rowp.below vdd [expr {$tap_left + 0.3}]
-foreach row {rown} {
-    band_add $row.below vss [expr {$core_left + 0.3}]
-}
-band_add rowq.below vdd [expr {$core_left + 0.3}]
+core_collect
 
 # ------------------------------------------------------------------------------
 # Track order and shields
@@ -552,7 +804,7 @@ band_add rowq.below vdd [expr {$core_left + 0.3}]
 # so that every coupling between them has its mirror image. The side that
 # comes first alternates from band to band, since the far side's stubs are
 # longer. The other tracks follow.
-set pairs {oa ob dp dn sp sn outp outn setb resetb dsp dsn inp inn}
+set pairs {oa ob dp dn sp sn outp outn dsp dsn inp inn}
 set band_shields [dict create]
 set flip 0
 dict for {band nets} $band_nets {
@@ -583,8 +835,8 @@ dict for {band nets} $band_nets {
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan, from the bottom: resistor bank, four NMOS rows, standard cells,
-# the PMOS row, then both capacitors
+# Floorplan, from the bottom: resistor bank, four NMOS rows, the PMOS row,
+# the latch core, standard cells, then both capacitors
 # ------------------------------------------------------------------------------
 
 set y 2.0
@@ -602,7 +854,7 @@ dict set band_y bank.above [list [expr {$y_head_top + 1.0}] 1]
 set y [expr {$y_head_top + 1.0 + [band_height bank.above] + 2.0}]
 
 set row_right 0.0
-foreach row [list $row_a $row_b $row_c $row_d $row_p $row_n $row_q] {
+foreach row [list $row_a $row_b $row_c $row_d $row_p] {
     set last [lindex $row end]
     set right [expr {[lindex $last 1] + [mos_width [lindex $last 0]] / 2.0}]
     if {$right > $row_right} {
@@ -617,15 +869,18 @@ lassign [row_draw rowd $row_d [expr {$y + 0.5}] p $tap_left $tap_right] tap_d bo
 lassign [row_draw rowp $row_p [expr {$y + 1.0}] n $tap_left $tap_right] tap_p bottom_p top_p y
 rect nwell [expr {$tap_left - 0.6}] [expr {$tap_p - 0.6}] [expr {$tap_right + 0.6}] [expr {$top_p + 0.6}]
 
-lassign [row_draw rown $row_n [expr {$y + 1.0}] p $core_left $core_right] tap_n bottom_n top_n y
-lassign [row_draw rowq $row_q [expr {$y + 1.0}] n $core_left $core_right] tap_q bottom_q top_q y
-rect nwell [expr {$core_left - 0.6}] [expr {$tap_q - 0.6}] [expr {$core_right + 0.6}] [expr {$top_q + 0.6}]
+lassign [core_draw [expr {$y + 1.0}]] y_latch y_latch_top
+set y [expr {$y_latch_top + 0.5}]
 
 set y [expr {$y + 0.5}]
 dict set band_y std.below [list [expr {$y + [band_height std.below]}] -1]
 set y_std [expr {$y + [band_height std.below] + 1.0}]
 dict set band_y std.above [list [expr {$y_std + 3.78 + 1.0}] 1]
 set y [expr {$y_std + 3.78 + 1.0 + [band_height std.above]}]
+
+# supply rail of the isolating inverters
+via 1 $x_axis $y_latch_top
+core_stub std.below vdd $x_axis $y_latch_top
 
 # ------------------------------------------------------------------------------
 # Resistor bank, drawn
@@ -833,13 +1088,13 @@ proc grid_x {x} {
 }
 
 # Spine slots about the axis: clkb on it and the pairs mirrored at fixed
-# offsets 1.2 um apart, between two vss guard spines. Other spines keep 7.5 um
-# off.
+# offsets, between two vss guard spines outside the latch core. Other spines
+# keep 10.2 um off, clear of the core.
 set spine_x [dict create]
-set slots {oa 1.2 dp 2.4 sp 3.6 outp 4.8 dsp 4.8 inp 6.0}
+set slots {sp 3.6 outp 1.2 dsp 4.8 inp 6.0}
 set mirror {oa ob dp dn sp sn outp outn dsp dsn inp inn}
-set guard_offsets {7.2}
-set keep_out 7.5
+set guard_offsets {9.9}
+set keep_out 10.2
 dict set spine_x clkb $x_axis
 lassign [spine_span clkb] lo hi
 lappend placed [list $x_axis $lo $hi]

@@ -9,3 +9,6 @@ The common-gate pair and the latch pull-downs now share one row, with the latch 
 The pairs' tracks lie in mirrored order between two shields, each pair's stubs, tracks and spines are given equal lengths, and the common-gate drains face each other across the unit gaps.
 The extracted dp and dn carry 14.1 and 14.0 fF, oa and ob 17.2 and 17.3 fF, and the threshold with the dither off sits at -1.9 to -2.1 mV of differential input at the three corners.
 The decision at 1 mV from that threshold still takes 2.05 ns at fast and -40 C and 2.6 ns at slow and 85 C (scratch runs on the extracted netlist), against 1.2 to 1.4 ns on the schematic, so the wiring of the latch core stays the first thing to shorten.
+
+The latch core is now drawn as one mirrored block with its own short wiring (see comparator-latch-core-block.md).
+Its extraction puts 2.4 fF on dp and dn and 6.3 fF on oa and ob, the threshold with the dither off lands within one step of the dither_step search (0 or -0.31 mV) at every corner, and the output follows the clock edge by 1.33 ns at fast and -40 C and 1.68 ns at slow and 85 C (scratch runs on the extracted netlist).
