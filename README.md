@@ -23,41 +23,61 @@ bitstream and steps the array code while the modulator runs.
 
 ## Results
 
-The table below holds the figures of this cut. Every figure comes from the
-schematic (transistors with estimated wire loads) unless it says otherwise,
-and names the run that made it: `signoff run` of `signoff/ctbpsd.toml` in
-`.ci/run` on a clean clone on 2026-12-21, whose per-corner figures land in
-`build/signoff/ctbpsd/report.json`. No cell is drawn yet, so no figure comes
-from an extracted layout.
+The table below holds the figures of this cut and the view that each row's
+run simulated. They come from the `signoff run` of `signoff/ctbpsd.toml` in
+`.ci/run` on a clean clone on 2026-12-22, whose per-corner figures land in
+`build/signoff/ctbpsd/report.json`. "Extracted" names the drawn cells whose
+Magic extraction (capacitance only) the bench simulated. The opamp_loop and
+bias_loop benches rebuild the resonator around the extracted opamp, cap_array
+and servo cells, with the rest of the core as schematic, so that a probe can
+break each loop. Every other bench instantiates the whole extracted core.
 
-| row | limit | worst figure | where | source |
+| row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| opamp 1 loop UGB | 100 MHz min | 235.0 MHz | slow, 85 C | schematic |
-| opamp 1 phase margin | 55 deg min | 63.0 deg | fast, -40 C | schematic |
-| opamp 2 loop UGB | 100 MHz min | 248.9 MHz | slow, 85 C | schematic |
-| opamp 2 phase margin | 55 deg min | 61.4 deg | fast, -40 C | schematic |
-| CMFB phase margin | 55 deg min | 61.1 deg | fast, 85 C | schematic |
-| bias servo phase margin | 55 deg min | 71.1 deg | fast, -40 C | schematic |
-| start-up from the all-high state | 2 us max | 1.29 us | slow, 85 C | schematic |
-| centre at the best code | 0.5% max | 0.194% | slow, 85 C | schematic |
-| centre, 8 mismatch samples | 0.5% max | 0.219% | tt, sample 4 | schematic |
-| comparator-to-DAC delay | 6.25 ns max | 4.52 ns | slow, 85 C | schematic |
-| resonator headroom, 128 clocks, at typical | 150 mV min | 324 mV | tt | schematic |
-| resonator headroom, 128 clocks | 150 mV min | 287 mV | fast | schematic |
-| -6 dBFS tone in the bitstream, at typical | -8 to -4 dBFS | -6.62 dBFS | tt | schematic |
-| -6 dBFS tone in the bitstream | -8 to -4 dBFS | -7.47 dBFS | fast | schematic |
-| power of the modulator | 6 mW max | 3.41 mW | tt | schematic |
-| resonator abs(Q) at the best code (own row) | 150 min | 267 | fast, 85 C | schematic |
+| opamp 1 loop UGB | 100 MHz min | 210.4 MHz | slow, 85 C | extracted opamp, cap_array, servo, dac, comparator |
+| opamp 1 phase margin | 55 deg min | 61.1 deg | fast, -40 C | the same |
+| opamp 2 loop UGB | 100 MHz min | 222.4 MHz | slow, 85 C | the same |
+| opamp 2 phase margin | 55 deg min | 60.0 deg | fast, -40 C | the same |
+| CMFB phase margin | 55 deg min | 57.6 deg | fast, 85 C | the same |
+| bias servo phase margin | 55 deg min | 70.0 deg | fast, -40 C | the same |
+| start-up from the all-high state | 2 us max | 1.31 us | slow, 85 C | extracted resonator core |
+| centre at the best code | 0.5% max | 0.227% | tt, 85 C | extracted core, comparator, dac |
+| centre, 8 mismatch samples | 0.5% max | 0.187% | tt, all at code 52 | the same |
+| comparator-to-DAC delay | 6.25 ns max | 4.23 ns | slow, 85 C | extracted comparator, clocking, dac, core |
+| resonator headroom, 128 clocks, at typical | 150 mV min | 344 mV | tt, code 52 | extracted core, comparator, clocking, dac; ctbpsd top schematic |
+| resonator headroom, 128 clocks | 150 mV min | 256 mV | slow, code 21 | the same |
+| -6 dBFS tone in the bitstream, at typical | -8 to -4 dBFS | -6.57 dBFS | tt | the same |
+| -6 dBFS tone in the bitstream | -8 to -4 dBFS | -6.57 dBFS (-6.25 to -6.57) | tt | the same |
+| power of the modulator | 6 mW max | 3.43 mW | tt | the same |
+| resonator abs(Q) at the best code (own row) | 150 min | 214 | slow, -40 C | extracted core, comparator, dac |
+| dither threshold step (own row) | 91 mV min | 99.1 mV | fast, 85 C | extracted comparator, clocking |
+| headroom at the reset code 64 (own row) | 150 mV min | 337 mV | slow | as the modulator rows |
 | tuner outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | model agreement, tuning, SNDR, peak SNDR | | not measured | | model not built |
 | logic bench failures, slack, routing, logic power | | not measured | | model and flow not built |
 
+The modulator benches find each corner's best code within their own run, by
+AC runs of the whole modulator with its clock held low, and then hold it at
+the code pins: 52 at tt, 21 at slow and 93 at fast in this run. The drawn cells, their areas (CELL.area_um2 of
+their own configurations) and the row that each configuration runs on its
+extraction, beside DRC and LVS, are listed below.
+
+| cell | area (um2) | own configuration | its row, worst figure |
+|---|---|---|---|
+| opamp | 10519 | signoff/opamp.toml | opamp1_pm, 62.0 deg (min 55) |
+| cap_array | 11536 | signoff/cap_array.toml | tuning_range C(127)/C(0), 1.937 (min 1.667) |
+| servo | 2948 | signoff/servo.toml | bias_pm, 72.0 deg (min 55) |
+| resonator | 122115 | signoff/resonator.toml | centre, 0.227% (max 0.5) |
+| comparator | 10451 | signoff/comparator.toml | dither_step, 99.1 mV (min 91) |
+| clocking | 428 | signoff/clocking.toml | enable_delay, 1.82 to 4.18 ns (1.6 to 4.5) |
+| dac | 4104 | signoff/dac.toml | dac_ratio, 0.10% (max 1) |
+
 The rows that are not met yet, and every part not built yet, are listed in
 `signoff/pending` with their reasons. The tuner's testbench (`make test`) runs
-the tuner on a behavioural stand-in loop and passes 10 of its 12 cases. The
-other two are listed misses in `tests/cases/tuner_misses.txt`: the loop falls
-into a pattern with no energy at either estimator bin, which the dither that is
-not built yet must break (datasheet, section 3.3).
+the tuner on a behavioural stand-in loop and passes all 17 of its cases, the
+quiet-input and dither cases among them. The blocks' shortest benches were
+also run at the crossings of the ranges (`doc/crossings.md`), where three
+phase margins fall below 55 degrees; they stand in `signoff/pending`.
 
 ## Use
 
@@ -69,16 +89,21 @@ make test         # unit tests, the tuner's testbench and its reset test
 ```
 
 `make bench BENCH=trim CORNER=slow` runs one bench at one corner, and
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`make signoff` runs the sign-off of the modulator's configuration. `make
+layout` draws every cell into `build/layout` (part of `make all`), `make
+crossings` runs each block's shortest bench at the crossings of the ranges
+(outside CI, about an hour), and `make layout-plot` draws the core's picture.
 
 The project needs the `signoff` command, which judges the design against the
 locked specification (`signoff help`). Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
-It also needs ngspice 45 with the PDK's OSDI models, Icarus Verilog 13, Yosys
-with read_slang, tclsh with tcllib, and the ihp-sg13g2 PDK under `PDK_ROOT`.
-`make plots` needs gnuplot (Debian's gnuplot-nox).
+It also needs ngspice 45 with the PDK's OSDI models, Magic 8.3 and Netgen
+(which `signoff` runs for LVS), KLayout, Icarus Verilog 13, Yosys with
+read_slang, tclsh with tcllib, and the ihp-sg13g2 PDK under `PDK_ROOT`.
+`make plots` needs gnuplot (Debian's gnuplot-nox), and `make layout-plot`
+KLayout's Python module (`PYTHON_EXE`).
 
 ## Layout of the project
 
@@ -87,16 +112,20 @@ The folders are listed below.
 | folder | contents |
 |---|---|
 | spice/ | one block a file: opamp, cap_array, servo, resonator, comparator, dac, clocking, ctbpsd |
-| bench/ | ngspice benches and the reset test of the tuner |
+| bench/ | ngspice benches, the reset test of the tuner and the crossings' configuration |
+| layout/ | one Magic Tcl script a drawn cell: opamp, cap_array, servo, resonator, comparator, clocking, dac |
 | rtl/ | notch_tuner and its generated cosine table |
-| tools/ | Tcl measurements (tone level, headroom, power) and the table generator |
+| tools/ | Tcl measurements (tone level, headroom, power), the table generators and the layout picture |
 | tests/ | unit tests, the tuner's testbench, cases and planted faults |
-| signoff/ | the configuration, the copied lock and the pending list |
-| doc/ | datasheet, design review and notes on design failures |
+| signoff/ | the modulator's configuration, one of kind analog a drawn cell, the copied lock and the pending list |
+| doc/ | datasheet, design review, crossings and notes on design failures |
 
 ## CI
 
-`.ci/run` installs what it uses, builds the RTL, runs `make test` and then
-`signoff run` on every configuration in `signoff/`, and prints the pending
-list. A whole run took 705 s of wall time on a
-clean clone of this machine (8 cores), most of it the three modulator runs.
+`.ci/run` installs what it uses, builds the RTL and the layouts, runs `make
+test` and then `signoff run` on every configuration in `signoff/` at once,
+and prints the pending list. A whole run took 3489 s of wall time on a clean
+clone of this machine (8 cores) on 2026-12-22, which misses the aim of about
+30 minutes. Most of it is the five modulator runs on the extracted cells
+(about 30 minutes each, after the trim, start-up and delay runs that come
+before them).

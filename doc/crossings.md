@@ -16,8 +16,11 @@ listed below, as they are defined in `bench/crossings.toml`.
 Rows that the lock runs at both temperature ends ran at -40 and 85 C at each
 crossing too, in place of the crossing's own temperature. The mismatch samples
 of trim were not run there (`--samples 0`). The drawn opamp, arrays, core,
-servo, DAC and clocking ran as their extractions, and the comparator as its
-schematic, as in the runs of `signoff/ctbpsd.toml` at the time.
+servo, DAC and clocking ran as their extractions. The comparator ran as its
+schematic in every bench but dither_step, which ran after its layout key was
+added and simulated its extraction. The table's status reads "on the
+schematic" wherever any cell of the run, kit cells of the bench among them,
+was a schematic.
 
 ## 2 Results
 

@@ -113,39 +113,48 @@ real-number model, when it is built, is to carry the signed Q.
 The corners are those of the specification (tt: 1.2 V, 27 C; slow: ss,
 1.08 V, -40 C, wcs R and C; fast: ff, 1.32 V, 85 C, bcs R and C).
 
-The short benches ran at each corner at -40 and 85 C. Their figures are
-listed below, with the limit in the first row (opamp figures are for the first
-and the second opamp).
+The short benches ran at each corner at -40 and 85 C, on the extracted
+cells (the loop benches on the extracted opamp, cap_array and servo inside a
+rebuilt core, every other bench on the extracted core, comparator, clocking
+and DAC). Their figures are listed below, with the limit in the first row
+(opamp figures are for the first and the second opamp). The crossings of the
+ranges are in `crossings.md`.
 
-| point | UGB (MHz) | PM (deg) | CM PM (deg) | servo PM (deg) | start-up (us) | centre (%) | best code | Q | delay (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| limit | 100 min | 55 min | 55 min | 55 min | 2 max | 0.5 max | | 150 min (abs) | 6.25 max |
-| tt, -40 C | 461 / 501 | 66.7 / 64.9 | 63.7 | 72.8 | 1.17 | 0.084 | 57 | -3222 | 2.67 |
-| tt, 85 C | 273 / 289 | 71.2 / 71.4 | 62.6 | 80.0 | 1.21 | 0.101 | 52 | +3673 | 3.26 |
-| slow, -40 C | 392 / 426 | 71.4 / 69.8 | 64.0 | 74.7 | 1.25 | 0.021 | 23 | -422 | 3.84 |
-| slow, 85 C | 235 / 249 | 75.2 / 75.5 | 63.3 | 82.0 | 1.29 | 0.194 | 18 | -854 | 4.52 |
-| fast, -40 C | 515 / 560 | 63.0 / 61.4 | 62.4 | 71.1 | 1.13 | 0.055 | 103 | +399 | 2.03 |
-| fast, 85 C | 305 / 325 | 66.9 / 67.0 | 61.1 | 78.2 | 1.14 | 0.158 | 96 | +267 | 2.55 |
+| point | UGB (MHz) | PM (deg) | CM PM (deg) | servo PM (deg) | start-up (us) | centre (%) | best code | Q | delay (ns) | dither step (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | 100 min | 55 min | 55 min | 55 min | 2 max | 0.5 max | | 150 min (abs) | 6.25 max | 91 min |
+| tt, -40 C | 388 / 418 | 64.8 / 63.6 | 60.8 | 71.9 | 1.19 | 0.222 | 54 | -475 | 2.46 | 106.9 |
+| tt, 85 C | 242 / 256 | 66.7 / 66.9 | 59.2 | 79.4 | 1.16 | 0.227 | 49 | -468 | 2.94 | 108.1 |
+| slow, -40 C | 334 / 359 | 68.9 / 67.9 | 61.1 | 73.9 | 1.26 | 0.211 | 21 | -214 | 3.68 | 113.5 |
+| slow, 85 C | 210 / 222 | 70.7 / 70.9 | 60.0 | 81.5 | 1.31 | 0.055 | 17 | -251 | 4.23 | 115.4 |
+| fast, -40 C | 433 / 466 | 61.1 / 60.0 | 59.3 | 70.0 | 1.14 | 0.146 | 99 | +844 | 1.81 | 99.4 |
+| fast, 85 C | 269 / 286 | 62.6 / 62.7 | 57.6 | 77.4 | 1.14 | 0.198 | 93 | +505 | 2.22 | 99.1 |
 
-The centre with device mismatch (8 samples at tt) is at most 0.219%, with
-best codes of 54 and 55 and abs(Q) of at least 552.
+The centre with device mismatch (8 samples at tt) is at most 0.187%, every
+sample at code 52.
 
-The whole modulator ran at each corner with the code held at the typical best
-code of 55 and a -6 dBFS tone at 4.03125 MHz. Its figures are listed below.
+The whole modulator ran at each corner with a -6 dBFS tone at 4.03125 MHz
+and its code held at the best code that the same run found by AC runs of the
+modulator with its clock held low. A second run held the tuner's reset code,
+64, at the slow and fast corners, where it lies about 20% from the best code.
+Their figures are listed below.
 
-| corner | headroom (mV) | tone (dBFS) | power (mW) |
-|---|---|---|---|
-| limit | 150 min | -8 to -4 | 6 max (tt) |
-| tt | 324 | -6.62 | 3.41 |
-| slow | 312 | -5.32 | 2.44 |
-| fast | 287 | -7.47 | 4.44 |
+| corner | code | headroom (mV) | tone (dBFS) | power (mW) |
+|---|---|---|---|---|
+| limit | | 150 min | -8 to -4 | 6 max (tt) |
+| tt | 52 (best) | 344 | -6.57 | 3.43 |
+| slow | 21 (best) | 256 | -6.25 | 2.45 |
+| fast | 93 (best) | 410 | -6.35 | 4.46 |
+| slow | 64 (reset) | 337 | -6.08 | 2.45 |
+| fast | 64 (reset) | 341 | -8.25 | 4.46 |
 
-All figures in this section come from the schematic, in the `signoff run` of
-`.ci/run` on a clean clone on 2026-12-21. The schematics carry estimated wire
-loads, and every MOS carries the junction areas and perimeters that the PDK
-computes from w and ng (nonzero in ngspice's `show` of devices in the opamp,
-array, comparator and DAC at tt). Power counts the whole analog top,
-its clock buffer and the bias current; the tuner's power comes with the flow.
+The tone row does not apply to the reset-code runs, whose loop is detuned;
+their tone is given for information. All figures in this section come from
+the `signoff run` of `.ci/run` on a clean clone on 2026-12-22. The drawn cells
+ran as their Magic extractions (capacitance only). The analog top's own
+wiring, its bias mirrors and clock buffer, and the bench's kit cells stayed
+schematic with estimated wire loads. Power counts the whole analog top, its
+clock buffer and the bias current; the tuner's power comes with the flow.
 
 ## 5 Blocks
 
@@ -192,8 +201,19 @@ devices near 0.3 V, so the opamp sees a steady resistive load. The common-gate
 drains are precharged and integrate the current difference for about 1.2 ns
 after the rising edge, a clocked latch then resolves, and a NAND SR latch holds
 the decision for the period. It resolves 1 mV in 1.37 ns at tt and 1.55 ns at
-slow and 85 C, with an offset sigma of about 4 mV (16 mismatch samples at tt),
-which misses the design target of 3 mV (doc/failures/loop-comparator-offset.md).
+slow and 85 C on the schematic, with an offset sigma of about 4 mV (16
+mismatch samples at tt), which misses the design target of 3 mV
+(doc/failures/loop-comparator-offset.md).
+
+The dither current (10.8 uA, a copy of the 5 uA mirror) is steered by NMOS
+switches into sp or sn while `dither_en` is high, and into an rppd dump near
+the input nodes' voltage while it is low, so its source never turns off. An
+eighth of it raises both input sinks while the dither is on, so the
+common-gate devices keep their bias. On the drawn comparator the latch core
+is one block mirrored about the cell's axis, which brought its systematic
+offset from -2 mV to within the 0.31 mV resolution of the dither_step bench,
+and a 1 mV decision takes 1.32 ns at fast and -40 C and 1.67 ns at slow and
+85 C (doc/failures/comparator-latch-core-block.md).
 
 ### 5.5 DAC and clocking
 
@@ -203,6 +223,26 @@ Cascodes with grounded gates and dump resistors near 0.2 V keep the sources'
 drains within 1 mV when the current is steered. Both pulses are timed by one
 clock delayed through nine kit delay cells, so a late decision shortens no
 pulse. A register on the falling edge holds the HRZ data and drives dout.
+
+### 5.6 Layout
+
+Each cell is drawn by one Magic Tcl script in `layout/` from the PDK's device
+generators and kit standard cells, and `make layout` writes its GDS into
+`build/layout`. The drawn cells and their areas, from the LVS of their own
+configurations in the `signoff run` of `.ci/run` on a clean clone on
+2026-12-22, are listed below.
+
+| cell | area (um2) | matching |
+|---|---|---|
+| opamp | 10519 | input pair of 60 fingers in ABBA with dummies, loads and mirrors interdigitated, halves mirrored about one axis |
+| cap_array | 11536 | 16 by 8 units in a ring of 52 dummies, bits 6 and 5 in mirrored column pairs, bits 3 to 0 point-symmetric at the centre, grounded shields between plate buses |
+| servo | 2948 | sense and reference devices common centroid, degeneration resistors interleaved |
+| resonator | 122115 | the four arrays in a row, the opamps, resistor banks (Rin, R12 and R21 interleaved p and n), sinks, bias, reference and both servos in the row below, each net between the rows on its own shielded metal3 track |
+| comparator | 10451 | latch core mirrored about one axis, input devices and sinks matched |
+| clocking | 428 | twenty kit cells in one abutted row |
+| dac | 4104 | RZ, HRZ and reference fingers in one point-symmetric array with dummies |
+
+The core is pictured in `plots/resonator_layout.png` (`make layout-plot`).
 
 ## 6 Changes from the 1.5 um original
 
@@ -236,6 +276,8 @@ parts.
 ## 8 Plots
 
 `plots/modulator_tt.png` shows the differential resonator outputs and dout
-over the modulator bench at tt, from the schematic. It was generated by
-`make plots PLOT_RUN=build/signoff/ctbpsd/spec/modulator/tt` from the modulator
-run at tt of the `signoff run` that section 4 names.
+over the modulator bench at tt. It was generated by `make plots` from the
+modulator run at tt of the `signoff run` of 2026-12-21, on the schematics at
+code 55, and was not redrawn from the extracted run. `plots/resonator_layout.png`
+shows the drawn core, generated by `make layout-plot` from
+`build/layout/resonator.gds`.
