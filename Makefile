@@ -24,7 +24,7 @@ TUNER_TEST := tests/tuner/modulator_standin.sv tests/tuner/tb_notch_tuner.sv
 # Build
 # ------------------------------------------------------------------------------
 
-all: rtl layout
+all: rtl layout model-build
 
 rtl: $(BUILD)/logic/notch_tuner.json
 
@@ -64,7 +64,7 @@ $(BUILD)/layout/resonator.gds: $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_arr
 # Tests
 # ------------------------------------------------------------------------------
 
-test: test-generated test-units test-tuner logic-reset
+test: test-generated test-units test-tuner logic-reset logic-cases
 
 test-generated:
 	@mkdir -p $(BUILD)
@@ -72,7 +72,7 @@ test-generated:
 	cmp $(BUILD)/cosine_table.svh rtl/cosine_table.svh
 
 test-units:
-	for file in tests/*.test; do tclsh $$file; done
+	for file in tests/*.test; do tclsh $$file || exit 1; done
 
 test-tuner: $(BUILD)/logic/tuner_test.vvp
 	vvp -n $< > $(BUILD)/logic/tuner_test.log
@@ -126,6 +126,109 @@ $(BUILD)/crossings/%:
 	rm -rf $@
 	signoff sim bench/crossings.toml $(firstword $(subst -, ,$*)) \
 	    --corner $(lastword $(subst -, ,$*)) --samples 0 --out $@ -j 1 > $@.log 2>&1
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# >>> model
+# Verilator would unroll the model's matrix loops and compile for minutes, so
+# the source keeps them rolled with unroll_disable.
+MODEL_SOURCES := rtl/notch_tuner.sv rtl/cosine_table.svh model/ctbpsd_model.sv bench/model_run.sv
+VERILATOR     ?= verilator
+
+.PHONY: model-build
+
+model-build: $(BUILD)/model/model_run
+
+$(BUILD)/model/model_run: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	$(VERILATOR) --binary --timing --build-jobs 1 -CFLAGS -O2 -Wno-TIMESCALEMOD -Irtl -Imodel --top-module model_run \
+	    --Mdir $(BUILD)/model/obj -o model_run \
+	    rtl/notch_tuner.sv model/ctbpsd_model.sv bench/model_run.sv > $(BUILD)/model/verilator.log 2>&1 \
+	    || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
+	cp $(BUILD)/model/obj/model_run $@
+# <<< model
+
+# ------------------------------------------------------------------------------
+# Logic bench around the model
+# ------------------------------------------------------------------------------
+
+# >>> logic
+LOGIC_SOURCES := rtl/notch_tuner.sv rtl/cosine_table.svh model/ctbpsd_model.sv bench/logic_tuner.sv
+LOGIC_PARAMS  ?= tests/cases/model_params_tt.txt
+LOGIC_SEED    ?= 1
+
+.PHONY: logic logic-tuner logic-cases
+
+# The logic bench of the sign-off: prints reset_unknowns and failures, and
+# fails only when a build or a run does
+logic: logic-reset logic-tuner
+
+# Loops stay rolled. Unrolled, the model's matrix products gave 16 MB of C++
+# and a build of over two minutes, to save 14 s of run time.
+$(BUILD)/logic/logic_tuner: $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY --build-jobs 2 -CFLAGS -O2 \
+	    --unroll-count 1 -Irtl -Imodel --top-module logic_tuner --Mdir $(BUILD)/logic/tuner_obj -o logic_tuner \
+	    rtl/notch_tuner.sv model/ctbpsd_model.sv bench/logic_tuner.sv \
+	    > $(BUILD)/logic/logic_tuner.verilator.log 2>&1 \
+	    || { tail -20 $(BUILD)/logic/logic_tuner.verilator.log >&2; exit 1; }
+	cp $(BUILD)/logic/tuner_obj/logic_tuner $@
+
+# Every register starts random, so that only a working reset gives the codes
+# that the cases expect; Verilator has no unknown values.
+logic-tuner: $(BUILD)/logic/logic_tuner
+	$< +params=$(LOGIC_PARAMS) +seed=$(LOGIC_SEED) +verilator+rand+reset+2 +verilator+seed+7 \
+	    +verilator+quiet > $(BUILD)/logic/logic_tuner.log
+	grep -Eq '^failures = [0-9]+$$' $(BUILD)/logic/logic_tuner.log \
+	    || { echo "logic_tuner: the run did not finish" >&2; exit 1; }
+	grep -E '^(info: |case |failures = )' $(BUILD)/logic/logic_tuner.log
+
+# The bench's failed cases against its listed misses
+logic-cases: logic-tuner
+	tclsh tools/check_cases.tcl $(BUILD)/logic/logic_tuner.log tests/cases/logic_misses.txt
+# <<< logic
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of notch_tuner
+# ------------------------------------------------------------------------------
+
+# >>> flow
+.PHONY: flow
+
+# The flow bench of the sign-off: prints the slacks, routing violations and
+# power of the routed notch_tuner
+flow:
+	tclsh flow/flow.tcl
+# <<< flow
+
+# ------------------------------------------------------------------------------
+# Model records and plots, outside CI
+# ------------------------------------------------------------------------------
+
+# The records of the model too long for CI (settling over 32 seeds a start and
+# input, SNDR against input level, SNDR one step off), one harness run at a
+# time at each point, MODEL_JOBS points at once. They take the run folders of
+# the model bench from a sign-off of signoff/ctbpsd.toml. doc/model_records.md
+# and doc/plots/model_sndr_level.png are generated from them, and
+# doc/plots/model_*.png from the run folder MODEL_PLOT_POINT.
+MODEL_RUNS       ?= $(BUILD)/signoff/ctbpsd/spec/model
+MODEL_POINTS     := tt_temp_-40 tt_temp_85 slow_temp_-40 slow_temp_85 fast_temp_-40 fast_temp_85
+MODEL_JOBS       ?= 6
+MODEL_PLOT_POINT ?= tt_temp_-40
+
+.PHONY: model-records model-plots
+
+model-records: model-build
+	@mkdir -p $(BUILD)/records
+	printf '%s\n' $(MODEL_POINTS) | xargs -P $(MODEL_JOBS) -I{} \
+	    tclsh bench/model_records.tcl $(MODEL_RUNS)/{} $(BUILD)/records/{}.txt
+	tclsh tools/model_records_table.tcl doc/model_records.md doc/plots/model_sndr_level.png \
+	    $(foreach point,$(MODEL_POINTS),$(point)=$(BUILD)/records/$(point).txt)
+
+model-plots:
+	tclsh tools/plot_model.tcl $(MODEL_RUNS)/$(MODEL_PLOT_POINT) doc/plots "$(subst _temp_, ,$(MODEL_PLOT_POINT)) C"
 
 # ------------------------------------------------------------------------------
 # Sign-off

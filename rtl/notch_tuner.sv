@@ -27,7 +27,7 @@ module notch_tuner (
   localparam int EnergyBits  = 48;
   localparam int MaxLogM     = 5;    // M from 1 to 32 blocks
   localparam int DeadShift   = 2;    // no step while 4 |nA - nB| <= nA + nB
-  localparam int FloorBits   = 14;   // quiet block: nA + nB below 2^14
+  localparam int FloorBits   = 10;   // quiet block: nA + nB below 2^10; the model's noisiest idle block holds 10k
   localparam int HoldBlocks  = 4;    // blocks of dither after a quiet block
   localparam logic [15:0] DitherSeed = 16'hACE1;
 
@@ -129,6 +129,7 @@ module notch_tuner (
   logic                    last_up, have_last;
   logic                    same_count;
   logic                    quiet_count;
+  logic                    primed;          // a block above the floor has been dropped since enable
   logic [FloorBits:0]      block_energy, block_energy_next;
   logic signed [FloorBits+1:0] block_difference, block_difference_next;
   logic [EnergyBits-1:0]   partial, total_next;
@@ -177,8 +178,30 @@ module notch_tuner (
       lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
   end
 
-  assign dither    = lfsr[15];
-  assign dither_en = hold != 3'd0;
+  assign dither = lfsr[15];
+
+  // An idle loop far from the notch can also run in a busy pattern whose
+  // tones, well above the floor, set the two bins in place of its shaped
+  // noise. The dither therefore stays on from enable until the tuner first
+  // settles, or until the code has turned back ReversalsToLock times, which a
+  // code that hops between the two codes either side of the notch does; only
+  // the floor turns it on after that.
+  localparam int ReversalsToLock = 4;
+  logic       locked;
+  logic [2:0] reversals;   // turns of the code's direction since enable, saturated
+  logic       hopping;
+
+  assign hopping = reversals >= 3'(ReversalsToLock);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      locked    <= 1'b0;
+      dither_en <= 1'b0;
+    end else begin
+      locked    <= enable && (locked || settled || hopping);
+      dither_en <= enable && (hold != 3'd0 || !(locked || settled || hopping));
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Sequencer
@@ -206,6 +229,8 @@ module notch_tuner (
     same_count        <= 1'b0;
     quiet_count       <= 1'b0;
     settled           <= 1'b0;
+    primed            <= 1'b0;
+    reversals         <= '0;
     block_energy      <= '0;
     block_difference  <= '0;
     hold              <= '0;
@@ -270,7 +295,14 @@ module notch_tuner (
                 end else begin
                   if (hold != 3'd0)
                     hold <= hold - 1'b1;
-                  if (blocks + 1'b1 >= (6'd1 << log_m)) begin
+                  primed <= 1'b1;
+                  if (!primed) begin
+                    // the first block after enable holds the ringing of
+                    // the modulator's state at its new notch: drop it
+                    energy_total      <= '0;
+                    energy_difference <= '0;
+                    state             <= Accumulate;
+                  end else if (blocks + 1'b1 >= (6'd1 << log_m)) begin
                     state  <= Decide;
                     blocks <= '0;
                   end else begin
@@ -295,6 +327,8 @@ module notch_tuner (
             last_up     <= want_up;
             if (have_last && last_up != want_up) begin
               // a reversal: look longer
+              if (!hopping)
+                reversals <= reversals + 1'b1;
               if (log_m != 3'(MaxLogM))
                 log_m <= log_m + 1'b1;
               same_count <= 1'b0;

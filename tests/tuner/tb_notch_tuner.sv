@@ -198,12 +198,15 @@ module tb_notch_tuner;
            $sformatf("step %0d, code %0d", step, code));
     report("dither_on_below_floor", dither_en === 1'b1, $sformatf("dither_en %b", dither_en));
 
-    // dither off again once the blocks are above the floor
-    tone_frequency = FrequencyA;
-    use_constant   = 1'b0;
-    use_tone       = 1'b1;
+    // dither off again once the loop's blocks are above the floor: the dither
+    // stays on until the tuner first settles, then only the floor turns it on
+    use_constant = 1'b0;
+    use_tone     = 1'b0;
+    for (integer n = 0; n < SettleLimit && !settled; n = n + 1)
+      @(posedge clk);
     repeat (6 * 1104) @(posedge clk);
-    report("dither_off_above_floor", dither_en === 1'b0, $sformatf("dither_en %b", dither_en));
+    report("dither_off_above_floor", settled === 1'b1 && dither_en === 1'b0,
+           $sformatf("settled %b, dither_en %b", settled, dither_en));
 
     // a quiet channel from rest, from both starts
     loop.tone_amplitude = 0.0;

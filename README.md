@@ -24,9 +24,11 @@ bitstream and steps the array code while the modulator runs.
 ## Results
 
 The table below holds the figures of this cut and the view that each row's
-run simulated. They come from the `signoff run` of `signoff/ctbpsd.toml` in
-`.ci/run` on a clean clone on 2026-12-22, whose per-corner figures land in
-`build/signoff/ctbpsd/report.json`. "Extracted" names the drawn cells whose
+run simulated. The rows come from a `signoff run` of `signoff/ctbpsd.toml` on this machine
+on 2026-12-22 (6 jobs, 105 minutes of wall time), whose per-corner figures
+land in `build/signoff/ctbpsd/report.json`; the flow rows are from the same
+day's `make flow` (a run of 659 s), which that run repeats. The datasheet
+(`doc/datasheet.md`) gives them point by point. "Extracted" names the drawn cells whose
 Magic extraction (capacitance only) the bench simulated. The opamp_loop and
 bias_loop benches rebuild the resonator around the extracted opamp, cap_array
 and servo cells, with the rest of the core as schematic, so that a probe can
@@ -51,10 +53,21 @@ break each loop. Every other bench instantiates the whole extracted core.
 | power of the modulator | 6 mW max | 3.43 mW | tt | the same |
 | resonator abs(Q) at the best code (own row) | 150 min | 214 | slow, -40 C | extracted core, comparator, dac |
 | dither threshold step (own row) | 91 mV min | 99.1 mV | fast, 85 C | extracted comparator, clocking |
-| headroom at the reset code 64 (own row) | 150 mV min | 337 mV | slow | as the modulator rows |
+| headroom at the reset code 64 (own row, `signoff/reset_code.toml`) | 150 mV min | 337 mV | slow | as the modulator rows |
 | tuner outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| model agreement, tuning, SNDR, peak SNDR | | not measured | | model not built |
-| logic bench failures, slack, routing, logic power | | not measured | | model and flow not built |
+| model f0 against transistors, 8 codes | 1% max | 0.195% | fast, -40 C | model; AC runs of the extracted core |
+| tuning time from 10% starts | 262,144 clocks max | missed: 309,188 | fast, -40 C | model from extracted-cell parameters |
+| code error after 2^18 clocks | 1 step max | missed: 2 | fast, -40 C | the same |
+| SNDR after tuning, -6 dBFS | 46 dB min | missed: 43.51 dB | slow, -40 C | the same |
+| SNDR after tuning, 4 mismatch samples | 46 dB min | 50.20 dB | tt, sample 3 | the same |
+| peak SNDR, -3 dBFS (stretch) | 54 dB min | 47.32 dB | slow, 85 C | the same |
+| model Q excess, abs(1/Q_model - 1/Q_trim) (own row) | 0.002 max | 0.00074 | fast, 85 C | the same |
+| model abs(Q) at the best code (own row) | 150 min | 212 | slow, -40 C | the same |
+| logic bench failures | 0 | 0 | model seed 1 | RTL around the model (Verilator) |
+| setup and hold slack | 0 ns min | 28.727 / 0.057 ns | slow and fast Liberty | routed notch_tuner |
+| routing violations | 0 | 0 | | routed notch_tuner |
+| logic power | 6 mW max | 1.187 mW | typical Liberty | routed notch_tuner |
+| total power, modulator and logic (goal) | 6 mW max | 4.62 mW | tt | sum of the two rows |
 
 The modulator benches find each corner's best code within their own run, by
 AC runs of the whole modulator with its clock held low, and then hold it at
@@ -73,7 +86,7 @@ extraction, beside DRC and LVS, are listed below.
 | dac | 4104 | signoff/dac.toml | dac_ratio, 0.10% (max 1) |
 
 The rows that are not met yet, and every part not built yet, are listed in
-`signoff/pending` with their reasons. The tuner's testbench (`make test`) runs
+`signoff/pending` with their reasons and best figures. The tuner's testbench (`make test`) runs
 the tuner on a behavioural stand-in loop and passes all 17 of its cases, the
 quiet-input and dither cases among them. The blocks' shortest benches were
 also run at the crossings of the ranges (`doc/crossings.md`), where three
@@ -88,6 +101,12 @@ make modulator    # the main job: the whole modulator on transistors at typical
 make test         # unit tests, the tuner's testbench and its reset test
 ```
 
+`make model-build` builds the real-number model and its harness in Verilator
+(part of `make all`), `make logic` runs the tuner's benches (the reset test
+and the bench around the model, about a minute), and `make flow` routes
+notch_tuner with the kit's stock OpenROAD flow (about 11 minutes; it needs
+`FLOW_HOME`).
+
 `make bench BENCH=trim CORNER=slow` runs one bench at one corner, and
 `make signoff` runs the sign-off of the modulator's configuration. `make
 layout` draws every cell into `build/layout` (part of `make all`), `make
@@ -100,8 +119,9 @@ locked specification (`signoff help`). Only a run whose last line is
 is on the pending list.
 
 It also needs ngspice 45 with the PDK's OSDI models, Magic 8.3 and Netgen
-(which `signoff` runs for LVS), KLayout, Icarus Verilog 13, Yosys with
-read_slang, tclsh with tcllib, and the ihp-sg13g2 PDK under `PDK_ROOT`.
+(which `signoff` runs for LVS), KLayout, Icarus Verilog 13, Verilator 5,
+Yosys with read_slang, tclsh with tcllib, the ihp-sg13g2 PDK under
+`PDK_ROOT`, and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`.
 `make plots` needs gnuplot (Debian's gnuplot-nox), and `make layout-plot`
 KLayout's Python module (`PYTHON_EXE`).
 
@@ -115,17 +135,43 @@ The folders are listed below.
 | bench/ | ngspice benches, the reset test of the tuner and the crossings' configuration |
 | layout/ | one Magic Tcl script a drawn cell: opamp, cap_array, servo, resonator, comparator, clocking, dac |
 | rtl/ | notch_tuner and its generated cosine table |
-| tools/ | Tcl measurements (tone level, headroom, power), the table generators and the layout picture |
+| model/ | the real-number SystemVerilog model of the modulator |
+| flow/ | the script and configuration of the OpenROAD flow of notch_tuner |
+| tools/ | Tcl measurements (tone level, headroom, power, bitstream spectrum and SNDR, the model bench's figures), the table generators and the layout picture |
 | tests/ | unit tests, the tuner's testbench, cases and planted faults |
-| signoff/ | the modulator's configuration, one of kind analog a drawn cell, the copied lock and the pending list |
+| signoff/ | the modulator's configuration, the reset-code headroom's, one of kind analog a drawn cell, the copied lock and the pending list |
 | doc/ | datasheet, design review, crossings and notes on design failures |
 
 ## CI
 
-`.ci/run` installs what it uses, builds the RTL and the layouts, runs `make
-test` and then `signoff run` on every configuration in `signoff/` at once,
-and prints the pending list. A whole run took 3489 s of wall time on a clean
-clone of this machine (8 cores) on 2026-12-22, which misses the aim of about
-30 minutes. Most of it is the five modulator runs on the extracted cells
-(about 30 minutes each, after the trim, start-up and delay runs that come
-before them).
+`.ci/run` installs what it uses, builds the RTL, the layouts and the model,
+and then runs `signoff run` of `signoff/ctbpsd.toml` on all cores but one,
+`signoff/reset_code.toml` (the two modulator runs at the reset code) and the
+drawn cells' own configurations one after another, two runs at a time each,
+beside it, with `make test` beside them too, and prints the pending list.
+
+A sign-off of `signoff/ctbpsd.toml` alone, with the reset-code row still in
+it, took about 115 minutes of wall time with 6 jobs on this machine (8 cores)
+on 2026-12-22, which misses the aim of about 30 minutes (it stands in
+`signoff/pending`). The sign-off runs its benches in the order of the rows:
+the opamp, bias, start-up, trim and delay runs took the first 30 minutes, the
+three modulator runs on the extracted cells the next 50, and the two runs at
+the reset code, a row of the project's own and so after the specification's
+rows, started 30 minutes after those and took about 50. That row now has its
+own configuration, whose runs start with CI.
+
+The clean-clone run of `.ci/run` with an empty HOME on this machine on
+2026-12-22 (commit 2ee9db4, with the reset-code row already in its own
+configuration) took 6888 s of wall time, close to CI's limit of 7200 s; for
+its first 30 minutes it shared the cores with the end of the run above. The
+modulator runs started 44 minutes in and took 50, and the faults 10 more.
+That run ended SIGNOFF FAIL for `signoff/ctbpsd.toml` only because the wrong
+DAC ratio is aimed at the row sndr, which misses without the fault, so the
+sign-off cannot judge it; that fault now stands in `signoff/pending`, and
+three of the four planted faults are caught. The four planted faults took the
+last 20 minutes or more, most of it the opamp without its Miller capacitors,
+whose six opamp_loop runs are slow; that fault is now planted in
+`signoff/opamp.toml`, whose own opamp1_pm row runs the same bench, in the
+chain of the drawn cells' configurations. The other planted faults are a
+wrong DAC ratio and an inverted tuner step (`signoff/ctbpsd.toml`) and a
+layout fault of the array (`signoff/cap_array.toml`).

@@ -16,7 +16,10 @@ runs, so that the noise notch stays on 4 MHz.
 In this release the resonator core (both opamps, the four arrays, the
 resistors, servos, sinks, reference and bias), the comparator and the DAC are
 drawn in Magic from the PDK's device generators, and the sign-off simulates
-their extracted netlists. The real-number model is not built yet.
+their extracted netlists. The real-number model of the whole modulator
+(`model/ctbpsd_model.sv`), with every parameter taken from block simulations
+at the same corner, runs the tuner's loop and the SNDR rows, and the tuner is
+routed by the kit's stock OpenROAD flow.
 
 ## 2 Ports
 
@@ -85,33 +88,45 @@ checks that the committed table is the generator's.
 
 With a quiet or weak input the loop falls into a fixed pattern (constant,
 alternating, or of period four) with no energy at either bin, and the code
-would then stay where it is. A block whose n_A + n_B stays below 2^14 is
+would then stay where it is. A block whose n_A + n_B stays below 2^10 is
 therefore left out of its group of M blocks, and the tuner asserts
-`dither_en` for the next four blocks. While it is asserted, the comparator's
+`dither_en` for the next four blocks. An idle loop far from the notch can
+also run in a busy pattern whose tones, well above the floor, set the bins in
+place of its shaped noise, so `dither_en` is also held from enable until the
+tuner first settles or its code has turned back four times; after that only
+the floor asserts it. The first block after enable is dropped, because the
+modulator's state from the previous code rings at the new notch through it.
+While `dither_en` is asserted, the comparator's
 threshold is moved by plus or minus a fixed step at each decision, by the LFSR
 bit, through a current steered into one of its input nodes. A decision flips
 only where the step exceeds the loop's abs(y) at the decision instant. The
 largest abs(y) of a locked pattern on the tuner's stand-in loop is 0.58 of
 R I_u/2, so the step is at least 1.3 times that, 91 mV at v1 single-ended.
 Both bits are retimed on the falling clock edge, so the current has settled
-long before the comparator's window opens. Once the code has settled with an
-input in the channel, every block stays above the floor and the dither stays
-off.
+long before the comparator's window opens. In the model runs with the
+-6 dBFS tone, the least block above the floor held 16.8k against the floor
+of 1,024 (typical, best code, from `make model-build` runs with the generated
+typical parameters), so once locked with an input in the channel the dither
+stays off.
 
 ### 3.5 Sign of Q
 
-trim finds a negative Q at the slow and typical corners, where the lead of
-the array switches and the series rppd more than cancels the opamps' lag.
+trim finds a negative Q at the slow and typical corners, where the opamps'
+lag at 4 MHz exceeds the lead of the array switches and the series rppd.
 The open-loop resonator then has its poles just right of the imaginary axis
 and grows with a time constant of 2 abs(Q)/w0 (34 us at Q = -421, about 550
-clocks). Inside the modulator the feedback of the DACs holds it. The project
-keeps abs(Q) at 150 or more at every corner and temperature end, and the
-real-number model, when it is built, is to carry the signed Q.
+clocks). Inside the modulator the feedback of the DACs holds it. At the fast
+corner the lead wins and Q is positive. The project keeps abs(Q) at 150 or
+more at every corner and temperature end, and the real-number model carries
+the signed Q: its Q at the best code agrees with trim's as excess phase,
+abs(1/Q_model - 1/Q_trim) at most 0.002 (section 4.3).
 
 ## 4 Performance
 
 The corners are those of the specification (tt: 1.2 V, 27 C; slow: ss,
 1.08 V, -40 C, wcs R and C; fast: ff, 1.32 V, 85 C, bcs R and C).
+
+### 4.1 Block benches
 
 The short benches ran at each corner at -40 and 85 C, on the extracted
 cells (the loop benches on the extracted opamp, cap_array and servo inside a
@@ -133,11 +148,14 @@ ranges are in `crossings.md`.
 The centre with device mismatch (8 samples at tt) is at most 0.187%, every
 sample at code 52.
 
+### 4.2 Modulator on transistors
+
 The whole modulator ran at each corner with a -6 dBFS tone at 4.03125 MHz
 and its code held at the best code that the same run found by AC runs of the
 modulator with its clock held low. A second run held the tuner's reset code,
-64, at the slow and fast corners, where it lies about 20% from the best code.
-Their figures are listed below.
+64, at the slow and fast corners, where it lies about 20% from the best code;
+that row has its own configuration, `signoff/reset_code.toml`, on the same
+extracted cells. Their figures are listed below.
 
 | corner | code | headroom (mV) | tone (dBFS) | power (mW) |
 |---|---|---|---|---|
@@ -155,6 +173,70 @@ ran as their Magic extractions (capacitance only). The analog top's own
 wiring, its bias mirrors and clock buffer, and the bench's kit cells stayed
 schematic with estimated wire loads. Power counts the whole analog top, its
 clock buffer and the bias current; the tuner's power comes with the flow.
+
+### 4.3 Model
+
+The model bench (`bench/model.tcl`) simulates the comparator, clocking, DAC,
+array and extracted core at each point, writes the real-number model's
+parameters from those runs, compares the model's f0 with transistor AC runs
+of the core at eight codes, and then runs the tuner on the model from the two
+10% starts, with the -6 dBFS tone and with no input, and records SNDR over the
+100 kHz channel after 2^18 clocks with the tuner still running. Its figures at
+each point are listed below; they come from the `signoff run` of
+`signoff/ctbpsd.toml` on 2026-12-22 (model view, parameters from the
+extracted cells), and the thermal noise is an estimate from a .noise run of
+the resonator. Q is the model's from its free ringing beside trim's from the
+transistors; settling is the worse start, and no figure stands where a start
+did not come within one step by 2^18 clocks (the clock it did is in
+brackets).
+
+| point | best code | starts (+10% / -10%) | f0 error (%) | settling (clocks) | code error (steps) | SNDR (dB) | peak SNDR (dB) | Q model / trim | abs(1/Q) difference |
+|---|---|---|---|---|---|---|---|---|---|
+| limit | | | 1 max | 262,144 max | 1 max | 46 min | 54 min (stretch) | 150 min (abs, model) | 0.002 max |
+| tt, -40 C | 54 | 36 (+10.4%) / 76 (-10.3%) | 0.181 | 57,649 | 0 | 49.82 | 50.98 | -533 / -475 | 0.00023 |
+| tt, 85 C | 49 | 32 (+10.0%) / 71 (-10.5%) | 0.175 | 108,615 | 0 | 45.49 | 50.67 | -556 / -467 | 0.00034 |
+| slow, -40 C | 21 | 6 (+10.4%) / 39 (-10.2%) | 0.169 | 79,805 | 1 | 43.51 | 52.22 | -212 / -214 | 0.00004 |
+| slow, 85 C | 17 | 2 (+10.6%) / 35 (-10.3%) | 0.162 | 80,932 | 1 | 44.41 | 47.32 | -243 / -251 | 0.00014 |
+| fast, -40 C | 99 | 76 (+10.7%) / 125 (-10.0%) | 0.195 | none (309,188) | 2 | 49.44 | 55.41 | +545 / +844 | 0.00065 |
+| fast, 85 C | 92 | 71 (+10.0%) / 119 (-10.5%) | 0.183 | 100,869 | 1 | 53.48 | 52.50 | +380 / +530 | 0.00074 |
+
+The four mismatch samples at tt (the row sndr_mismatch) all have the best
+code 52 and give SNDR of 55.60, 55.73, 50.20 and 53.82 dB, settling within
+49,891 to 210,569 clocks and f0 errors up to 0.439%.
+
+Three binding rows are missed in this run. SNDR misses at slow and -40 C,
+slow and 85 C and tt and 85 C, where the code moved by a step during the
+record (the failure note on code hops gives the cause and two attempts at a
+fix, neither taken). Settling and the code's error miss at fast and -40 C,
+where both tone runs came within a step only after 2^18 clocks. They stand
+in `signoff/pending`; the overload-recovery row is described there too.
+Every tuned run with the -6 dBFS tone held it at -5.3 to -6.7 dBFS in the
+bitstream, so the loop was stable with the DAC polarity of the netlist. A plot
+of the NTF zeros at plus and minus j was not made.
+
+The records too long for CI (`make model-records`, on the run folders of the
+same sign-off run) are in `doc/model_records.md`: settling over 32 seeds of
+the model's noise for each start and input, SNDR with the code held one step
+off, and SNDR against input level with the tuner running. The model has not
+been run at the crossings.
+
+### 4.4 Tuning logic
+
+`make logic` runs the reset test in Icarus and the self-checking bench of
+notch_tuner around the model (Verilator, typical parameters generated by
+`bench/model_params.tcl`, model seed 1): settling from both starts with the
+tone and with no input, a forced wrong first decision, saturation at 0 and
+127, reset and disable mid-run, and the dither against its floor rule. It
+counted 0 failures on 2026-12-22. With model seeds 2 and 3 (of 2 to 4, run by
+hand) the first step from the +10% start went the wrong way, within the
+single-block error rate of design review DR3; the settling cases passed.
+
+The kit's stock OpenROAD flow (`flow/flow.tcl`, platform ihp-sg13g2) routed
+notch_tuner at 16 MHz in a run of 659 s on 2026-12-22 (routed view): worst
+setup slack 28.727 ns and hold slack 0.057 ns over the slow and fast Liberty
+with a 5% derate, 0 routing violations, 6,278 cells in 71,870 um2, and
+1.187 mW on the typical Liberty with toggles from a simulation of the RTL.
+With the modulator's 3.43 mW the total is 4.62 mW, against 6 mW.
 
 ## 5 Blocks
 
@@ -267,11 +349,10 @@ The changes are listed below with their reasons.
 
 ## 7 Open items
 
-Everything not yet met or built is listed in `signoff/pending`: the
-real-number model and the rows that it measures (agreement, tuning time and
-code, SNDR, Q against trim's), the tuner's bench around the model, the
-OpenROAD flow and its slack rows, and the planted faults that need those
-parts.
+Everything not yet met or built is listed in `signoff/pending` with its best
+figure: the three model rows of section 4.3, the overload-recovery row, the
+model at the crossings, the stretch row of peak SNDR, the CI time, and the
+three phase margins missed at the crossings.
 
 ## 8 Plots
 
@@ -281,3 +362,21 @@ modulator run at tt of the `signoff run` of 2026-12-21, on the schematics at
 code 55, and was not redrawn from the extracted run. `plots/resonator_layout.png`
 shows the drawn core, generated by `make layout-plot` from
 `build/layout/resonator.gds`.
+
+The model's curves were generated by `make model-plots` (tt and -40 C) and
+`make model-records` from the run folders of the model bench in the `signoff
+run` of `signoff/ctbpsd.toml` on 2026-12-22 (model view):
+
+- `plots/model_f0.png`: f0 against code, the model's free ringing beside the
+  transistor AC runs of the extracted core at eight codes;
+- `plots/model_spectrum.png`: the bitstream spectrum after tuning from the
+  +10% start with the -6 dBFS tone, 65,536 clocks;
+- `plots/model_code_path.png`: the code's path from both starts, with the tone
+  and with no input;
+- `plots/model_sndr_level.png`: SNDR against input level at the six points,
+  with the tuner running.
+
+![f0 against code](plots/model_f0.png)
+![spectrum after tuning](plots/model_spectrum.png)
+![code path](plots/model_code_path.png)
+![SNDR against input level](plots/model_sndr_level.png)
