@@ -6,6 +6,9 @@ model_noise: input-referred noise density of the resonator near 4 MHz
 .include @HEADER@
 .include @NETLIST@
 
+* ngspice runs no noise analysis with KLU
+.option sparse
+
 .param code = @CODE@
 .param bit6 = {floor(code/64)}
 .param bit5 = {floor(code/32) - 2*floor(code/64)}

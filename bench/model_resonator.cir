@@ -119,14 +119,10 @@ foreach pick @CODES@
   let mag = abs(h)
   let freq = real(frequency)
   let n = length(mag)
-  let i = 1
-  let imax = 1
-  while i < n - 1
-    if mag[i] > mag[imax]
-      let imax = i
-    end
-    let i = i + 1
-  end
+  let index = vector(n)
+  let inner = (index ge 1) * (index le n - 2)
+  let hit = (mag * inner) ge vecmax(mag * inner)
+  let imax = floor(mean(hit * index) / mean(hit))
   let ym = mag[imax-1]
   let y0 = mag[imax]
   let yp = mag[imax+1]

@@ -90,6 +90,8 @@ xdac   drz drzb dhz dhzb enrz enhz i1p i1n ibdac vdd 0 dac
 * Each step finds the peak of |v1/vin| on a log sweep (0.23 % a point) and
 * interpolates a parabola through the three points around it. The two codes
 * that bracket 4 MHz are then swept linearly over +/-1.5 % in 200 Hz steps.
+* Peaks are found with vector operations, because a loop over the points in
+* the control language took as long as the sweep's points.
 * Q is the centre over the -3 dB width, signed by Re(v1/vin) at the peak,
 * which is negative when the poles lie in the right half plane.
 
@@ -123,14 +125,10 @@ while done = 0
   let mag = abs(v(v1p) - v(v1n))
   let freq = real(frequency)
   let n = length(mag)
-  let i = 1
-  let imax = 1
-  while i < n - 1
-    if mag[i] > mag[imax]
-      let imax = i
-    end
-    let i = i + 1
-  end
+  let index = vector(n)
+  let inner = (index ge 1) * (index le n - 2)
+  let hit = (mag * inner) ge vecmax(mag * inner)
+  let imax = floor(mean(hit * index) / mean(hit))
   let ym = ln(mag[imax-1])
   let y0 = ln(mag[imax])
   let yp = ln(mag[imax+1])
@@ -186,14 +184,10 @@ foreach pick lo hi
     let mag = abs(h)
     let freq = real(frequency)
     let n = length(mag)
-    let i = 1
-    let imax = 1
-    while i < n - 1
-      if mag[i] > mag[imax]
-        let imax = i
-      end
-      let i = i + 1
-    end
+    let index = vector(n)
+    let inner = (index ge 1) * (index le n - 2)
+    let hit = (mag * inner) ge vecmax(mag * inner)
+    let imax = floor(mean(hit * index) / mean(hit))
     let ym = mag[imax-1]
     let y0 = mag[imax]
     let yp = mag[imax+1]

@@ -150,28 +150,19 @@ and then runs `signoff run` of `signoff/ctbpsd.toml` on all cores but one,
 drawn cells' own configurations one after another, two runs at a time each,
 beside it, with `make test` beside them too, and prints the pending list.
 
-A sign-off of `signoff/ctbpsd.toml` alone, with the reset-code row still in
-it, took about 115 minutes of wall time with 6 jobs on this machine (8 cores)
-on 2026-12-22, which misses the aim of about 30 minutes (it stands in
-`signoff/pending`). The sign-off runs its benches in the order of the rows:
-the opamp, bias, start-up, trim and delay runs took the first 30 minutes, the
-three modulator runs on the extracted cells the next 50, and the two runs at
-the reset code, a row of the project's own and so after the specification's
-rows, started 30 minutes after those and took about 50. That row now has its
-own configuration, whose runs start with CI.
+The sign-off runs its benches in the order of the rows, so the three
+modulator runs of `signoff/ctbpsd.toml` on the extracted cells (about 45
+minutes each) start only after the opamp, bias, start-up, trim and delay
+runs. A clean-clone run of `.ci/run` on 2026-12-22 took 6888 s on this
+machine (8 cores), and the landing run on the same work did not finish within
+CI's 7200 s. Every configuration now solves with KLU, which cut the runs
+before the modulator's to a half or a third (design note "CI ran past its
+limit on the Sparse solver"). The wall time still misses the aim of about 30
+minutes, and stands in `signoff/pending`.
 
-The clean-clone run of `.ci/run` with an empty HOME on this machine on
-2026-12-22 (commit 2ee9db4, with the reset-code row already in its own
-configuration) took 6888 s of wall time, close to CI's limit of 7200 s; for
-its first 30 minutes it shared the cores with the end of the run above. The
-modulator runs started 44 minutes in and took 50, and the faults 10 more.
-That run ended SIGNOFF FAIL for `signoff/ctbpsd.toml` only because the wrong
-DAC ratio is aimed at the row sndr, which misses without the fault, so the
-sign-off cannot judge it; that fault now stands in `signoff/pending`, and
-three of the four planted faults are caught. The four planted faults took the
-last 20 minutes or more, most of it the opamp without its Miller capacitors,
-whose six opamp_loop runs are slow; that fault is now planted in
-`signoff/opamp.toml`, whose own opamp1_pm row runs the same bench, in the
-chain of the drawn cells' configurations. The other planted faults are a
-wrong DAC ratio and an inverted tuner step (`signoff/ctbpsd.toml`) and a
-layout fault of the array (`signoff/cap_array.toml`).
+The four planted faults are a wrong DAC ratio and an inverted tuner step
+(`signoff/ctbpsd.toml`), the opamp without its Miller capacitors
+(`signoff/opamp.toml`, whose own opamp1_pm row runs the same bench) and a
+layout fault of the array (`signoff/cap_array.toml`). The wrong DAC ratio is
+aimed at the row sndr, which misses without the fault too, so the sign-off
+cannot judge it, and it stands in `signoff/pending`.
