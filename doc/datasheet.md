@@ -183,39 +183,43 @@ of the core at eight codes, and then runs the tuner on the model from the two
 10% starts, with the -6 dBFS tone and with no input, and records SNDR over the
 100 kHz channel after 2^18 clocks with the tuner still running. Its figures at
 each point are listed below; they come from the `signoff run` of
-`signoff/ctbpsd.toml` on 2026-12-22 (model view, parameters from the
-extracted cells), and the thermal noise is an estimate from a .noise run of
-the resonator. Q is the model's from its free ringing beside trim's from the
-transistors; settling is the worse start, and no figure stands where a start
-did not come within one step by 2^18 clocks (the clock it did is in
-brackets).
+`signoff/ctbpsd.toml` in the clean-clone run of `.ci/run` on 2026-12-23
+(model view, parameters from the extracted cells, block runs solved with KLU),
+and the thermal noise is an estimate from a .noise run of the resonator. Q is
+the model's from its free ringing beside trim's from the transistors;
+settling is the worse start, and no figure stands where a start did not come
+within one step by 2^18 clocks (the clock it did is in brackets).
 
 | point | best code | starts (+10% / -10%) | f0 error (%) | settling (clocks) | code error (steps) | SNDR (dB) | peak SNDR (dB) | Q model / trim | abs(1/Q) difference |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | | | 1 max | 262,144 max | 1 max | 46 min | 54 min (stretch) | 150 min (abs, model) | 0.002 max |
-| tt, -40 C | 54 | 36 (+10.4%) / 76 (-10.3%) | 0.181 | 57,649 | 0 | 49.82 | 50.98 | -533 / -475 | 0.00023 |
-| tt, 85 C | 49 | 32 (+10.0%) / 71 (-10.5%) | 0.175 | 108,615 | 0 | 45.49 | 50.67 | -556 / -467 | 0.00034 |
-| slow, -40 C | 21 | 6 (+10.4%) / 39 (-10.2%) | 0.169 | 79,805 | 1 | 43.51 | 52.22 | -212 / -214 | 0.00004 |
+| tt, -40 C | 54 | 36 (+10.4%) / 76 (-10.3%) | 0.181 | 125,239 | 1 | 47.16 | 52.82 | -533 / -475 | 0.00023 |
+| tt, 85 C | 49 | 32 (+10.0%) / 71 (-10.5%) | 0.175 | 89,783 | 1 | 48.80 | 50.94 | -556 / -467 | 0.00034 |
+| slow, -40 C | 21 | 6 (+10.4%) / 39 (-10.2%) | 0.169 | 59,861 | 1 | 43.24 | 47.98 | -212 / -214 | 0.00004 |
 | slow, 85 C | 17 | 2 (+10.6%) / 35 (-10.3%) | 0.162 | 80,932 | 1 | 44.41 | 47.32 | -243 / -251 | 0.00014 |
-| fast, -40 C | 99 | 76 (+10.7%) / 125 (-10.0%) | 0.195 | none (309,188) | 2 | 49.44 | 55.41 | +545 / +844 | 0.00065 |
-| fast, 85 C | 92 | 71 (+10.0%) / 119 (-10.5%) | 0.183 | 100,869 | 1 | 53.48 | 52.50 | +380 / +530 | 0.00074 |
+| fast, -40 C | 99 | 76 (+10.7%) / 125 (-10.0%) | 0.195 | none (294,779) | 2 | 50.11 | 54.50 | +545 / +844 | 0.00065 |
+| fast, 85 C | 92 | 71 (+10.0%) / 119 (-10.5%) | 0.183 | 147,414 | 0 | 51.53 | 52.11 | +380 / +530 | 0.00074 |
 
 The four mismatch samples at tt (the row sndr_mismatch) all have the best
-code 52 and give SNDR of 55.60, 55.73, 50.20 and 53.82 dB, settling within
-49,891 to 210,569 clocks and f0 errors up to 0.439%.
+code 52 and give SNDR of 54.61, 48.86, 52.50 and 48.73 dB, settling within
+63,189 to 161,810 clocks and f0 errors up to 0.439%.
 
-Three binding rows are missed in this run. SNDR misses at slow and -40 C,
-slow and 85 C and tt and 85 C, where the code moved by a step during the
-record (the failure note on code hops gives the cause and three attempts at a
-fix, none taken). Settling and the code's error miss at fast and -40 C,
-where both tone runs came within a step only after 2^18 clocks. They stand
-in `signoff/pending`; the overload-recovery row is described there too.
-Every tuned run with the -6 dBFS tone held it at -5.3 to -6.7 dBFS in the
-bitstream, so the loop was stable with the DAC polarity of the netlist. A plot
-of the NTF zeros at plus and minus j was not made.
+Three binding rows are missed in this run. SNDR misses at slow and -40 C and
+slow and 85 C, where the code moved by a step during the record (the failure
+note on code hops gives the cause and three attempts at a fix, none taken).
+Settling and the code's error miss at fast and -40 C, where both tone runs
+came within a step only after 2^18 clocks. They stand in `signoff/pending`;
+the overload-recovery row is described there too. The figures differ from
+the sign-off run of 2026-12-22, which solved the block runs with Sparse (43.51
+dB the worst SNDR then, at slow and -40 C, and 45.49 dB at tt and 85 C): the
+parameters moved in their last digits, and a modulator with a running tuner
+follows another path from the same seed. Every tuned run with the -6 dBFS
+tone held it at -5.3 to -6.7 dBFS in the bitstream, so the loop was stable
+with the DAC polarity of the netlist. A plot of the NTF zeros at plus and
+minus j was not made.
 
 The records too long for CI (`make model-records`, on the run folders of the
-same sign-off run) are in `doc/model_records.md`: settling over 32 seeds of
+sign-off run of 2026-12-22, with the block runs on Sparse) are in `doc/model_records.md`: settling over 32 seeds of
 the model's noise for each start and input, SNDR with the code held one step
 off, and SNDR against input level with the tuner running. The model has not
 been run at the crossings.
