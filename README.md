@@ -151,14 +151,17 @@ drawn cells' own configurations one after another, two runs at a time each,
 beside it, with `make test` beside them too, and prints the pending list.
 
 The sign-off runs its benches in the order of the rows, so the three
-modulator runs of `signoff/ctbpsd.toml` on the extracted cells (about 45
-minutes each) start only after the opamp, bias, start-up, trim and delay
-runs. A clean-clone run of `.ci/run` on 2026-12-22 took 6888 s on this
-machine (8 cores), and the landing run on the same work did not finish within
-CI's 7200 s. Every configuration now solves with KLU, which cut the runs
-before the modulator's to a half or a third (design note "CI ran past its
-limit on the Sparse solver"). The wall time still misses the aim of about 30
-minutes, and stands in `signoff/pending`.
+modulator runs of `signoff/ctbpsd.toml` on the extracted cells start only
+after the opamp, bias, start-up, trim and delay runs. A clean-clone run of
+`.ci/run` on 2026-12-22 took 6888 s on this machine (8 cores), and the
+landing run on the same work did not finish within CI's 7200 s. Every
+configuration now solves with KLU, which cut the runs before the modulator's
+to a half or a third (design note "CI ran past its limit on the Sparse
+solver"). The clean-clone run of `.ci/run` with an empty HOME on 2026-12-23
+took 4283 s of wall time: the modulator runs started 18 minutes in and took
+45, the two reset-code runs ended 58 minutes in, the drawn cells'
+configurations 40, and the planted faults took the last 4 minutes. That
+misses the aim of about 30 minutes, and stands in `signoff/pending`.
 
 The four planted faults are a wrong DAC ratio and an inverted tuner step
 (`signoff/ctbpsd.toml`), the opamp without its Miller capacitors

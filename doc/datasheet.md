@@ -131,7 +131,8 @@ The corners are those of the specification (tt: 1.2 V, 27 C; slow: ss,
 The short benches ran at each corner at -40 and 85 C, on the extracted
 cells (the loop benches on the extracted opamp, cap_array and servo inside a
 rebuilt core, every other bench on the extracted core, comparator, clocking
-and DAC). Their figures are listed below, with the limit in the first row
+and DAC). Their figures are listed below, from the clean-clone run of
+`.ci/run` on 2026-12-23, with the limit in the first row
 (opamp figures are for the first and the second opamp). The crossings of the
 ranges are in `crossings.md`.
 
@@ -168,7 +169,8 @@ extracted cells. Their figures are listed below.
 
 The tone row does not apply to the reset-code runs, whose loop is detuned;
 their tone is given for information. All figures in this section come from
-the `signoff run` of `.ci/run` on a clean clone on 2026-12-22. The drawn cells
+the `signoff run` of `.ci/run` on a clean clone on 2026-12-23, which repeated
+those of 2026-12-22 to the digits shown. The drawn cells
 ran as their Magic extractions (capacitance only). The analog top's own
 wiring, its bias mirrors and clock buffer, and the bench's kit cells stayed
 schematic with estimated wire loads. Power counts the whole analog top, its
