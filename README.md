@@ -167,8 +167,9 @@ The four planted faults are a wrong DAC ratio and an inverted tuner step
 (`signoff/ctbpsd.toml`), the opamp without its Miller capacitors
 (`signoff/opamp.toml`, whose own opamp1_pm row runs the same bench) and a
 layout fault of the array (`signoff/cap_array.toml`). The wrong DAC ratio is
-aimed at the row sndr_mismatch, because the row sndr misses without the
-fault: under it the model bench's delay run finds the RZ level below the HRZ
-level at every point and stops, so no SNDR is printed (a `signoff sim` of the
-model bench at tt with the patch applied, 2026-12-23). The full sign-off's
-fault run of it stands in the next CI run.
+aimed at the row sndr, which misses without the fault too, so the sign-off
+cannot judge it, and it stands in `signoff/pending`. Aimed at sndr_mismatch in
+a second clean-clone run on 2026-12-23 (4782 s), it made the model bench stop
+rather than print a failing SNDR, which the sign-off does not count as a catch
+(design note "The wrong DAC ratio stops the model bench instead of moving its
+SNDR").
