@@ -47,12 +47,14 @@ $(BUILD)/logic/reset.vvp: $(RTL) bench/logic_reset.sv
 
 # Each script in layout/ draws one cell in Magic and writes CELL.gds and its
 # .mag views into build/layout, where a parent's script finds its children.
+# layout/draw.tcl holds the procedures that every script sources, and draws
+# no cell of its own.
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }

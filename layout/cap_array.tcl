@@ -2,12 +2,9 @@
 # cap_array.tcl  Layout of the binary-weighted feedback capacitor array
 # ==============================================================================
 
-set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+source [file join [file dirname [info script]] draw.tcl]
 
-# Views left by an earlier run would be loaded and drawn over, so they go.
-foreach view [glob -nocomplain cap_array.mag cap_array_*.mag cap_array.gds] {
-    file delete $view
-}
+clear_views cap_array
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -61,17 +58,8 @@ set middle_bits(8) {3 3 2 S 1 2 3 3}
 array set track_offset {3 -1.8 2 -0.6 1 0.6 0 1.8}
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Sites and pin vias
 # ------------------------------------------------------------------------------
-
-proc um {value} {
-    return [format %.4fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 proc site_x {i} {
     return [expr {$::site_x0 + $i * $::pitch_x}]
@@ -86,54 +74,10 @@ proc gap_x {i} {
     return [expr {[site_x $i] + $::pitch_x / 2.0}]
 }
 
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-# 0.3 by 0.5 um metal pad, long side vertical (v) or horizontal (h)
-proc pad {layer x y dir} {
-    if {$dir eq "v"} {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    } else {
-        rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    }
-}
-
-# via of levels 1 to 4 with its metal pads
-proc via {level x y {lower_dir v} {upper_dir v}} {
-    pad [lindex {m1 m2 m3 m4} [expr {$level - 1}]] $x $y $lower_dir
-    pad [lindex {m2 m3 m4 m5} [expr {$level - 1}]] $x $y $upper_dir
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # via1 onto a kit cell's pin, which already encloses it in Metal1
 proc pin_via {x y} {
     pad m2 $x $y v
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-    }
-}
-
-proc hwire {layer x1 x2 y {w 0.3}} {
-    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] \
-        [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] \
-        [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
+    cut 1 $x $y
 }
 
 # ------------------------------------------------------------------------------
@@ -148,7 +92,7 @@ set tab_via_y -2.57
 proc bottom_tab {plate_bottom} {
     rect m5 -0.15 -2.72 0.15 $plate_bottom
     rect m4 -0.25 -2.72 0.25 -2.42
-    rect via4 -0.1 [expr {$::tab_via_y - 0.1}] 0.1 [expr {$::tab_via_y + 0.1}]
+    cut 4 0 $::tab_via_y
 }
 
 proc unit_cell {name w l} {
@@ -181,12 +125,11 @@ proc switch_cell {name w nf {extra {}}} {
     save $name
 }
 
-# Magic leaves the rppd's EXTBlock out of the GDS, so it is given as a mask
-# hint: the resistor's poly grown by 0.18 um.
+# EXTBlock hint, the resistor's poly grown by 0.18 um
 proc lead_cell {name} {
     load $name
     sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] {w 4 l 0.755 bar 0 vias 0 doports 0}]
-    property MASKHINTS_EXTBLOCK "-2.18 -0.99 2.18 0.99"
+    extblock_hint -2.18 -0.99 2.18 0.99
     save $name
 }
 
@@ -222,8 +165,7 @@ array set switch_shape {
 # Top cell
 # ------------------------------------------------------------------------------
 
-gds readonly true
-gds read $stdcell_gds
+read_stdcells
 
 load cap_array
 catch {cellname delete (UNNAMED)}
@@ -548,8 +490,7 @@ foreach x {2.0 104.0} {
 
 # substrate taps on the vss line
 foreach x {4.0 11.4 19.0 28.0 40.0 50.0 64.0 77.0 88.0 100.0 112.0 124.0 130.0 137.6} {
-    box values [um $x] [um 7.07] [um [expr {$x + 1.0}]] [um 7.23]
-    sg13g2::subconn_draw
+    ptap $x 7.07 [expr {$x + 1.0}] 7.23
 }
 
 # ------------------------------------------------------------------------------
@@ -591,8 +532,6 @@ property FIXED_BBOX "0 0 $width $height"
 # ------------------------------------------------------------------------------
 
 save cap_array
-load sg13g2_buf_1
-save sg13g2_buf_1
-load cap_array
+save_kit_views cap_array sg13g2_buf_1
 gds write cap_array.gds
 quit -noprompt

@@ -2,13 +2,9 @@
 # clocking.tcl  Layout of the DAC pulse timing row
 # ==============================================================================
 
-set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+source [file join [file dirname [info script]] draw.tcl]
 
-# Views left by an earlier run would be read back and drawn over, so this
-# cell's own views go first. Other cells share the folder.
-foreach view [glob -nocomplain clocking.mag clocking_*.mag clocking.gds] {
-    file delete $view
-}
+clear_views clocking
 drc off
 
 # ------------------------------------------------------------------------------
@@ -100,36 +96,8 @@ set ports {clk outp outn d_rz d_rzb d_hrz d_hrzb en_rz en_hrz dout dither dither
     dither_q dither_en_q}
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Metal2 stubs
 # ------------------------------------------------------------------------------
-
-# microns, on the 5 nm grid
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc cut {level x y} {
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell 0 child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # vertical metal2 from y1 to y2, long enough for the metal2 minimum area
 proc stub {x y1 y2} {
@@ -148,8 +116,7 @@ proc stub {x y1 y2} {
 # Placement
 # ------------------------------------------------------------------------------
 
-gds readonly true
-gds read $stdcell_gds
+read_stdcells
 
 load clocking
 catch {cellname delete (UNNAMED)}
@@ -257,14 +224,6 @@ pin vss m1 0 [expr {-$rail_half}] 1.0 $rail_half
 
 save clocking
 
-# A kit cell's view is written only where no other cell's script has
-# written it, because every script reads it from the same kit GDS.
-foreach cell $kit_cells {
-    if {![file exists $cell.mag]} {
-        load $cell
-        save $cell
-    }
-}
-load clocking
+save_kit_views clocking $kit_cells
 gds write clocking.gds
 quit -noprompt

@@ -2,59 +2,19 @@
 # comparator.tcl  Layout of the current-mode latched comparator
 # ==============================================================================
 
-set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+source [file join [file dirname [info script]] draw.tcl]
 
-# A view left by an earlier run would be read back and drawn over, so the
-# script removes its own views first.
-foreach view [glob -nocomplain comparator.mag comparator.gds comparator_*.mag] {
-    file delete $view
-}
+clear_views comparator
 
 drc off
 snap internal
-gds readonly true
-gds read $stdcell_gds
+read_stdcells
 load comparator
 catch {cellname delete (UNNAMED)}
 
 # ------------------------------------------------------------------------------
-# Helpers
+# Instance names
 # ------------------------------------------------------------------------------
-
-# coordinates in um, snapped to the 5 nm grid
-proc g {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-# The kit's via procedures read the box in internal units.
-proc via {n x y {size 0.2}} {
-    set x [g $x]
-    set y [g $y]
-    set half [expr {$size / 2.0}]
-    set saved [units]
-    units internal
-    box values [g [expr {$x - $half}]]um [g [expr {$y - $half}]]um \
-        [g [expr {$x + $half}]]um [g [expr {$y + $half}]]um
-    sg13g2::via${n}_draw
-    units {*}$saved
-}
-
-proc vwire {layer x y1 y2 {w 0.2}} {
-    set x [g $x]
-    set half [expr {$w / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc hwire {layer x1 x2 y {w 0.3}} {
-    set y [g $y]
-    set half [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
 
 # Repeated units of one device get numbered instance names.
 set instances [dict create]
@@ -66,30 +26,6 @@ proc unique {inst} {
     }
     dict set instances $inst 0
     return $inst
-}
-
-# Each generated cell is renamed after its first instance, so that the
-# script's own views can be told apart in build/layout.
-proc device {inst gen x y params {orient 0}} {
-    set cell [magic::gencell_makecell sg13g2::$gen {*}$params]
-    set name [unique $inst]
-    if {![string match comparator_* $cell]} {
-        cellname rename $cell comparator_$name
-        set cell comparator_$name
-    }
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
-    identify $name
-    return $cell
-}
-
-proc port_label {net layer x y} {
-    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um \
-        [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
-    label $net c $layer
-    select area label
-    port make
-    select clear
 }
 
 # ------------------------------------------------------------------------------
@@ -250,7 +186,7 @@ proc row_draw {row placed y tap_kind tap_x1 tap_x2} {
         } else {
             set y_pad [expr {$y_centre + $w / 2.0 + 0.22}]
         }
-        device $inst sg13_lv_$type $x $y_centre $params
+        device [unique $inst] sg13_lv_$type $x $y_centre $params 0 comparator_
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $cnets $k]
             set xc [expr {$x + ($k - $nf / 2.0) * $pitch}]
@@ -259,30 +195,26 @@ proc row_draw {row placed y tap_kind tap_x1 tap_x2} {
             if {$narrow} {
                 set y_via [expr {$y_bottom - 0.3}]
                 rect m1 [expr {$xc - 0.15}] [expr {$y_bottom - 0.45}] [expr {$xc + 0.15}] $y_centre
-                via 1 $xc $y_via
-                vwire m2 $xc $ys $y_via
+                kit_via 1 $xc $y_via
+                vbar m2 $xc $ys $y_via 0.2
             } else {
-                vwire m2 $xc $ys $y_centre
+                vbar m2 $xc $ys $y_centre 0.2
             }
-            via 2 $xc $yt
+            kit_via 2 $xc $yt
         }
         for {set k 0} {$k < $nf} {incr k} {
             set net [lindex $gnets $k]
             set xg [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
             set yt [track_y $row.above $net]
-            vwire m2 $xg $y_pad [stub_y $row.above $net]
-            via 2 $xg $yt
+            vbar m2 $xg $y_pad [stub_y $row.above $net] 0.2
+            kit_via 2 $xg $yt
         }
     }
 
     # tap strip, tied down to the supply track at its left end
     if {$tap_kind eq "p"} {
         set supply vss
-        set saved [units]
-        units microns
-        box values [g $tap_x1]um [g [expr {$y_tap - 0.08}]]um [g $tap_x2]um [g [expr {$y_tap + 0.08}]]um
-        sg13g2::subconn_draw
-        units {*}$saved
+        ptap $tap_x1 [expr {$y_tap - 0.08}] $tap_x2 [expr {$y_tap + 0.08}]
     } else {
         set supply vdd
         rect nsc $tap_x1 [expr {$y_tap - 0.08}] $tap_x2 [expr {$y_tap + 0.08}]
@@ -290,10 +222,10 @@ proc row_draw {row placed y tap_kind tap_x1 tap_x2} {
     }
     rect m1 [expr {$tap_x1 - 0.05}] [expr {$y_tap - 0.13}] [expr {$tap_x2 + 0.05}] [expr {$y_tap + 0.13}]
     set x_tie [expr {$tap_x1 + 0.3}]
-    via 1 $x_tie $y_tap
+    kit_via 1 $x_tie $y_tap
     set yt [track_y $row.below $supply]
-    vwire m2 $x_tie $yt $y_tap
-    via 2 $x_tie $yt
+    vbar m2 $x_tie $yt $y_tap 0.2
+    kit_via 2 $x_tie $yt
 
     return [list $y_tap $y_bottom $y_top [expr {$y_top + 0.75 + [band_height $row.above]}]]
 }
@@ -339,7 +271,7 @@ set mirror_specs [list \
     {xpdd pmos 1.0 0.13 {vdd gdd} {dither_en}} \
     {xpdp pmos 1.0 0.13 {vdd gdp} {ndp}} \
     {xpdn pmos 1.0 0.13 {gdn vdd} {ndn}}]
-proc place {specs centres} {
+proc place_specs {specs centres} {
     set out {}
     foreach spec $specs x $centres {
         lappend out [list $spec $x]
@@ -350,23 +282,23 @@ proc place {specs centres} {
 # Every matched group is centred on one axis, that of the sink rows: sinks,
 # latch core and input resistors. The other
 # devices fill the rows on either side.
-set row_a [place $row_a_specs [group_centres $row_a_specs $x_dev $gap]]
-set row_b [place $row_b_specs [group_centres $row_b_specs $x_dev $gap]]
+set row_a [place_specs $row_a_specs [group_centres $row_a_specs $x_dev $gap]]
+set row_b [place_specs $row_b_specs [group_centres $row_b_specs $x_dev $gap]]
 set x_axis [expr {$x_dev + [group_width $row_a_specs $gap] / 2.0}]
 
 proc centred {specs gap axis} {
-    return [place $specs [group_centres $specs [expr {$axis - [group_width $specs $gap] / 2.0}] $gap]]
+    return [place_specs $specs [group_centres $specs [expr {$axis - [group_width $specs $gap] / 2.0}] $gap]]
 }
 
 # right-aligned group ending at $x
 proc before {specs gap x} {
-    return [place $specs [group_centres $specs [expr {$x - [group_width $specs $gap]}] $gap]]
+    return [place_specs $specs [group_centres $specs [expr {$x - [group_width $specs $gap]}] $gap]]
 }
 
 # Bias, switch and mirror rows are filled from the left.
-set row_c [place $bias_specs [group_centres $bias_specs $x_dev $gap]]
-set row_d [place $switch_specs [group_centres $switch_specs $x_dev $gap]]
-set row_p [place $mirror_specs [group_centres $mirror_specs $x_dev $gap]]
+set row_c [place_specs $bias_specs [group_centres $bias_specs $x_dev $gap]]
+set row_d [place_specs $switch_specs [group_centres $switch_specs $x_dev $gap]]
+set row_p [place_specs $mirror_specs [group_centres $mirror_specs $x_dev $gap]]
 
 set std_x0   $x_dev
 set std_list [list \
@@ -485,6 +417,12 @@ set std_tie_vdd [expr {$std_x0 - 0.8}]
 band_add std.below vss $std_tie_vss
 band_add std.above vdd $std_tie_vdd
 
+# via1 onto a kit cell's metal1 pin
+proc std_pin_via {x y} {
+    cut 1 $x $y
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
 # ------------------------------------------------------------------------------
 # Latch core
 # ------------------------------------------------------------------------------
@@ -557,15 +495,15 @@ proc core_collect {} {
 proc core_stub {band net x y} {
     set yt [track_y $band $net]
     set ys [stub_y $band $net]
-    vwire m2 $x $y $yt
-    vwire m2 $x $y $ys
-    via 2 $x $yt
+    vbar m2 $x $y $yt 0.2
+    vbar m2 $x $y $ys 0.2
+    kit_via 2 $x $yt
 }
 
 # Draws the block from $y, the bottom of its lower band, and returns the top
 # of its upper band.
 proc core_draw {y} {
-    global band_y core_nmos core_pmos x_axis core_half_width stdcell_gds
+    global band_y core_nmos core_pmos x_axis core_half_width
     set below [band_height core.below]
     dict set band_y core.below [list [expr {$y + $below}] -1]
     set y_ntap [expr {$y + $below + 0.8}]
@@ -583,13 +521,13 @@ proc core_draw {y} {
         foreach spec $core_nmos {
             lassign $spec inst type w l nf x cnets extra
             set params [list w $w l $l nf $nf botc 0 doports 0 {*}$extra]
-            device [core_net $side $inst] sg13_lv_$type [core_x $side $x] $yn $params
+            device [unique [core_net $side $inst]] sg13_lv_$type [core_x $side $x] $yn $params 0 comparator_
         }
         # PMOS
         foreach spec $core_pmos {
             lassign $spec inst type w l nf x cnets extra
             set params [list w $w l $l nf $nf botc 0 doports 0 {*}$extra]
-            device [core_net $side $inst] sg13_lv_$type [core_x $side $x] $yp $params
+            device [unique [core_net $side $inst]] sg13_lv_$type [core_x $side $x] $yp $params 0 comparator_
         }
 
         # vss drops of the pull-downs
@@ -606,20 +544,20 @@ proc core_draw {y} {
             core_stub core.below vcg [core_x $side $x] [expr {$yn + 1.625}]
         }
         set xt [core_x $side 9.3]
-        via 1 $xt $y_ntap
+        kit_via 1 $xt $y_ntap
         core_stub core.below vss $xt $y_ntap
 
         # The latch node of a half (oa on the right) runs on h3 there and
         # the other on h2. Drains of xm3 and xmia join in their gap.
-        hwire m2 [core_x $side 0.89] [core_x $side 2.21] [expr {$yn - 0.1}] 0.2
+        hbar m2 [core_x $side 0.89] [core_x $side 2.21] [expr {$yn - 0.1}] 0.2
         foreach {x y_from yt} [list \
                 1.55 [expr {$yn - 0.1}] $h3 \
                 2.19 [expr {$yp - 0.1}] $h3 \
                 2.75 [expr {$yp + 0.625}] $h2] {
             set xs [core_x $side $x]
-            via 2 $xs $y_from
-            vwire m3 $xs $y_from $yt
-            via 2 $xs $yt
+            kit_via 2 $xs $y_from
+            vbar m3 $xs $y_from $yt 0.2
+            kit_via 2 $xs $yt
         }
         rect m3 [expr {[core_x $side 2.19] - 0.15}] [expr {$yp - 0.25}] \
             [expr {[core_x $side 2.19] + 0.15}] [expr {$yp + 0.45}]
@@ -629,10 +567,10 @@ proc core_draw {y} {
         set xa [core_x $side 0.5]
         set xb [core_x $side 1.045]
         rect m2 [expr {min($xa, $xb)}] [expr {$yn + 0.48}] [expr {max($xa, $xb)}] [expr {$yn + 0.77}]
-        via 2 $xj [expr {$yn + 0.625}]
-        vwire m3 $xj [expr {$yn + 0.625}] $h2
-        via 2 $xj $h2
-        hwire m2 [core_x $side 1.9] [core_x $side 2.75] [expr {$yp + 0.625}] 0.2
+        kit_via 2 $xj [expr {$yn + 0.625}]
+        vbar m3 $xj [expr {$yn + 0.625}] $h2 0.2
+        kit_via 2 $xj $h2
+        hbar m2 [core_x $side 1.9] [core_x $side 2.75] [expr {$yp + 0.625}] 0.2
 
         # metal2 area at the narrow pads
         rect m2 [expr {[core_x $side 2.6] - 0.13}] [expr {$yn + 0.73}] \
@@ -643,27 +581,27 @@ proc core_draw {y} {
         # dn: drain of xmcn, gate of xmia, precharge drain
         foreach {x y_from} [list 2.6 [expr {$yn + 0.875}] 6.47 [expr {$yn - 0.1}]] {
             set xs [core_x $side $x]
-            via 2 $xs $y_from
-            vwire m3 $xs $y_from $h1
-            via 2 $xs $h1
+            kit_via 2 $xs $y_from
+            vbar m3 $xs $y_from $h1 0.2
+            kit_via 2 $xs $h1
         }
         set xs [core_x $side 3.345]
         set y_via [expr {$yp - 0.685}]
         rect m1 [expr {$xs - 0.15}] [expr {$yp - 0.835}] [expr {$xs + 0.15}] [expr {$yp - 0.135}]
-        via 1 $xs $y_via
-        via 2 $xs $y_via
-        vwire m3 $xs $y_via $h1
-        via 2 $xs $h1
-        hwire m2 [core_x $side 2.6] [core_x $side 6.47] $h1 0.2
+        kit_via 1 $xs $y_via
+        kit_via 2 $xs $y_via
+        vbar m3 $xs $y_via $h1 0.2
+        kit_via 2 $xs $h1
+        hbar m2 [core_x $side 2.6] [core_x $side 6.47] $h1 0.2
 
         # t2 from xm5 to xmt2
-        hwire m2 [core_x $side 0.51] [core_x $side 1.61] [expr {$yp - 0.1}] 0.2
+        hbar m2 [core_x $side 0.51] [core_x $side 1.61] [expr {$yp - 0.1}] 0.2
 
         # vdd drops and tie of the precharge and xmt2
         set xs [core_x $side 3.855]
         rect m1 [expr {$xs - 0.15}] $y_ptap [expr {$xs + 0.15}] [expr {$yp - 0.135}]
         set xt [core_x $side 4.2]
-        via 1 $xt $y_ptap
+        kit_via 1 $xt $y_ptap
         core_stub core.above vdd $xt $y_ptap
 
         # precharge gate
@@ -673,38 +611,34 @@ proc core_draw {y} {
     # Crossing of oa and ob at the axis: oa climbs from h2 to h3 at +0.3,
     # ob drops from h3 to h1 at -0.3 and passes under it to +0.9. Both nets
     # carry 5.7 um of metal2 and 2.55 um of it on h3, next to the PMOS row.
-    hwire m2 [core_x -1 2.85] [core_x 1 0.3] $h2 0.2
-    hwire m2 [core_x 1 0.3] [core_x 1 2.85] $h3 0.2
+    hbar m2 [core_x -1 2.85] [core_x 1 0.3] $h2 0.2
+    hbar m2 [core_x 1 0.3] [core_x 1 2.85] $h3 0.2
     # oa runs on 0.55 um past h3 here, against the longer crossing of ob, so
     # that the extracted oa and ob agree within 0.02 fF
-    vwire m3 [core_x 1 0.3] $h2 [expr {$h3 + 0.55}]
-    via 2 [core_x 1 0.3] $h2
-    via 2 [core_x 1 0.3] $h3
-    hwire m2 [core_x -1 2.85] [core_x -1 0.3] $h3 0.2
-    vwire m3 [core_x -1 0.3] $h1 $h3
-    via 2 [core_x -1 0.3] $h3
-    via 2 [core_x -1 0.3] $h1
-    hwire m2 [core_x -1 0.3] [core_x 1 0.9] $h1 0.2
-    via 2 [core_x 1 0.9] $h1
-    hwire m2 [core_x 1 0.9] [core_x 1 2.85] $h2 0.2
+    vbar m3 [core_x 1 0.3] $h2 [expr {$h3 + 0.55}] 0.2
+    kit_via 2 [core_x 1 0.3] $h2
+    kit_via 2 [core_x 1 0.3] $h3
+    hbar m2 [core_x -1 2.85] [core_x -1 0.3] $h3 0.2
+    vbar m3 [core_x -1 0.3] $h1 $h3 0.2
+    kit_via 2 [core_x -1 0.3] $h3
+    kit_via 2 [core_x -1 0.3] $h1
+    hbar m2 [core_x -1 0.3] [core_x 1 0.9] $h1 0.2
+    kit_via 2 [core_x 1 0.9] $h1
+    hbar m2 [core_x 1 0.9] [core_x 1 2.85] $h2 0.2
 
     # xmt2, its t2 contacts bridged on metal3 over the vdd contact
-    device xmt2 sg13_lv_pmos $x_axis $yp [list w 1.0 l 0.13 nf 2 botc 0 doports 0 conn_gates 1]
+    device [unique xmt2] sg13_lv_pmos $x_axis $yp [list w 1.0 l 0.13 nf 2 botc 0 doports 0 conn_gates 1] 0 comparator_
     foreach x {-0.51 0.51} {
-        via 2 [core_x 1 $x] [expr {$yp - 0.1}]
+        kit_via 2 [core_x 1 $x] [expr {$yp - 0.1}]
     }
-    hwire m3 [core_x -1 0.51] [core_x 1 0.51] [expr {$yp - 0.1}] 0.2
+    hbar m3 [core_x -1 0.51] [core_x 1 0.51] [expr {$yp - 0.1}] 0.2
     rect m1 [expr {$x_axis - 0.08}] $y_ptap [expr {$x_axis + 0.08}] [expr {$yp - 0.5}]
     rect m2 [expr {$x_axis - 0.355}] [expr {$yp + 0.48}] [expr {$x_axis + 0.355}] [expr {$yp + 0.77}]
     core_stub core.above clkb $x_axis [expr {$yp + 0.625}]
 
     # taps and well
-    set saved [units]
-    units microns
-    box values [g [core_x -1 $core_half_width]]um [g [expr {$y_ntap - 0.08}]]um \
-        [g [core_x 1 $core_half_width]]um [g [expr {$y_ntap + 0.08}]]um
-    sg13g2::subconn_draw
-    units {*}$saved
+    ptap [core_x -1 $core_half_width] [expr {$y_ntap - 0.08}] \
+        [core_x 1 $core_half_width] [expr {$y_ntap + 0.08}]
     rect m1 [expr {[core_x -1 $core_half_width] - 0.05}] [expr {$y_ntap - 0.13}] \
         [expr {[core_x 1 $core_half_width] + 0.05}] [expr {$y_ntap + 0.13}]
     set p_half 4.5
@@ -720,52 +654,39 @@ proc core_draw {y} {
     set y_std [expr {$y_above + [band_height core.above] + 1.0}]
     foreach side {-1 1} {
         # SR latch gates back to back on the axis
-        set x0 $x_axis
-        box values 0 0 0 0
-        if {$side < 0} {
-            getcell sg13g2_nand2_1 h child 0 0 parent [g $x0]um [g $y_std]um
-        } else {
-            getcell sg13g2_nand2_1 child 0 0 parent [g $x0]um [g $y_std]um
-        }
+        set flip [expr {$side < 0 ? "h" : 0}]
+        place sg13g2_nand2_1 $x_axis $y_std $flip
         identify [core_net $side xsrp]
         foreach {x dy net} {0.475 1.685 outn 0.96 2.2 outp 1.435 1.685 setb} {
             set xs [core_x $side $x]
             set ys [expr {$y_std + $dy}]
-            rect via1 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
-            rect m2 [expr {$xs - 0.1}] [expr {$ys - 0.145}] [expr {$xs + 0.1}] [expr {$ys + 0.145}]
+            std_pin_via $xs $ys
             core_stub core.above [core_net $side $net] $xs $ys
         }
 
         # isolating inverter outside it
-        set x0 [core_x $side 1.92]
-        box values 0 0 0 0
-        if {$side < 0} {
-            getcell sg13g2_inv_1 h child 0 0 parent [g $x0]um [g $y_std]um
-        } else {
-            getcell sg13g2_inv_1 child 0 0 parent [g $x0]um [g $y_std]um
-        }
+        place sg13g2_inv_1 [core_x $side 1.92] $y_std $flip
         identify [core_net $side xisa]
 
         # input from the xm5 drain on metal4
         set xd [core_x $side 2.19]
-        set xa [g [core_x $side 2.3875]]
+        set xa [on_grid [core_x $side 2.3875]]
         set ya [expr {$y_std + 1.685}]
         set yv [expr {$yp + 0.3}]
-        vwire m3 $xd [expr {$yp - 0.1}] $yv
-        via 3 $xd $yv
-        vwire m4 $xd $yv $ya
+        vbar m3 $xd [expr {$yp - 0.1}] $yv 0.2
+        kit_via 3 $xd $yv
+        vbar m4 $xd $yv $ya 0.2
         rect m4 [expr {min($xd, $xa) - 0.2}] [expr {$ya - 0.2}] [expr {max($xd, $xa) + 0.2}] [expr {$ya + 0.2}]
-        via 3 $xa $ya
-        via 2 $xa $ya
-        via 1 $xa $ya
+        kit_via 3 $xa $ya
+        kit_via 2 $xa $ya
+        kit_via 1 $xa $ya
         rect m2 [expr {$xa - 0.13}] [expr {$ya - 0.28}] [expr {$xa + 0.13}] [expr {$ya + 0.28}]
         rect m3 [expr {$xa - 0.13}] [expr {$ya - 0.28}] [expr {$xa + 0.13}] [expr {$ya + 0.28}]
 
         # output down to the upper band
         set xy [core_x $side 2.89]
         set yy [expr {$y_std + 2.0}]
-        rect via1 [expr {$xy - 0.1}] [expr {$yy - 0.1}] [expr {$xy + 0.1}] [expr {$yy + 0.1}]
-        rect m2 [expr {$xy - 0.1}] [expr {$yy - 0.145}] [expr {$xy + 0.1}] [expr {$yy + 0.145}]
+        std_pin_via $xy $yy
         core_stub core.above [core_net $side setb] $xy $yy
     }
 
@@ -773,7 +694,7 @@ proc core_draw {y} {
     rect m1 [core_x -1 7.3] [expr {$y_std - 0.22}] [core_x 1 7.3] [expr {$y_std + 0.22}]
     rect m1 [core_x -1 6.72] [expr {$y_std + 3.56}] [core_x 1 6.72] [expr {$y_std + 4.0}]
     foreach side {-1 1} {
-        via 1 [core_x $side 7.0] $y_std
+        kit_via 1 [core_x $side 7.0] $y_std
         core_stub core.above vss [core_x $side 7.0] $y_std
     }
     return [list $y_std [expr {$y_std + 3.78}]]
@@ -879,7 +800,7 @@ dict set band_y std.above [list [expr {$y_std + 3.78 + 1.0}] 1]
 set y [expr {$y_std + 3.78 + 1.0 + [band_height std.above]}]
 
 # supply rail of the isolating inverters
-via 1 $x_axis $y_latch_top
+kit_via 1 $x_axis $y_latch_top
 core_stub std.below vdd $x_axis $y_latch_top
 
 # ------------------------------------------------------------------------------
@@ -896,7 +817,7 @@ set jumper_b {}
 foreach cell $bank_cells {
     lassign $cell inst w l nx xc xs top bottom
     set y_centre [expr {$y_head_top - 0.28 - $l / 2.0}]
-    device $inst rppd $xc $y_centre [list w $w l $l nx $nx guard 0 bar 0 vias 0 doports 0]
+    device [unique $inst] rppd $xc $y_centre [list w $w l $l nx $nx guard 0 bar 0 vias 0 doports 0] 0 comparator_
     set y_top [expr {$y_centre + $l / 2.0 + 0.28}]
     set y_low [expr {$y_centre - $l / 2.0 - 0.28}]
     foreach xh $xs {
@@ -920,10 +841,10 @@ foreach cell $bank_cells {
     set x_first [lindex $xs 0]
     set x_last [lindex $xs end]
     if {![string match j* $top]} {
-        via 1 $x_first $y_top
+        kit_via 1 $x_first $y_top
         set yt [track_y bank.above $top]
-        vwire m2 $x_first $y_top [stub_y bank.above $top]
-        via 2 $x_first $yt
+        vbar m2 $x_first $y_top [stub_y bank.above $top] 0.2
+        kit_via 2 $x_first $yt
     }
     if {$bottom eq "jA"} {
         lappend jumper_a [list $x_last $y_low]
@@ -934,15 +855,15 @@ foreach cell $bank_cells {
         continue
     }
     if {$nx % 2 == 0} {
-        via 1 $x_last $y_top
+        kit_via 1 $x_last $y_top
         set yt [track_y bank.above $bottom]
-        vwire m2 $x_last $y_top [stub_y bank.above $bottom]
-        via 2 $x_last $yt
+        vbar m2 $x_last $y_top [stub_y bank.above $bottom] 0.2
+        kit_via 2 $x_last $yt
     } else {
-        via 1 $x_last $y_low
+        kit_via 1 $x_last $y_low
         set yt [track_y bank.below $bottom]
-        vwire m2 $x_last [stub_y bank.below $bottom] $y_low
-        via 2 $x_last $yt
+        vbar m2 $x_last [stub_y bank.below $bottom] $y_low 0.2
+        kit_via 2 $x_last $yt
     }
 }
 
@@ -950,9 +871,9 @@ foreach cell $bank_cells {
 lassign $jumper_b first second
 rect m1 [lindex $first 0] [expr {[lindex $first 1] - 0.13}] [lindex $second 0] [expr {[lindex $first 1] + 0.13}]
 lassign $jumper_a first second
-via 1 [lindex $first 0] [lindex $first 1]
-via 1 [lindex $second 0] [lindex $second 1]
-hwire m2 [lindex $first 0] [lindex $second 0] [lindex $first 1] 0.2
+kit_via 1 [lindex $first 0] [lindex $first 1]
+kit_via 1 [lindex $second 0] [lindex $second 1]
+hbar m2 [lindex $first 0] [lindex $second 0] [lindex $first 1] 0.2
 
 # Magic leaves EXTBlock out of the GDS of rppd, so the bank is covered by one
 # mask hint over every body and head.
@@ -965,36 +886,34 @@ set extblock [list [expr {$x_dev - 0.5}] $y_bank_bottom [expr {$bank_right_edge 
 
 foreach item $std_cells {
     lassign $item inst cell flip x width pin_xy
-    box values 0 0 0 0
     if {$flip} {
-        getcell $cell h child 0 0 parent [g [expr {$x + $width}]]um [g $y_std]um
+        place $cell [expr {$x + $width}] $y_std h
     } else {
-        getcell $cell child 0 0 parent [g $x]um [g $y_std]um
+        place $cell $x $y_std
     }
     identify $inst
     foreach pin $pin_xy {
         lassign $pin net px py
-        set px [g $px]
+        set px [on_grid $px]
         set py [expr {$y_std + $py}]
-        rect via1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
-        rect m2 [expr {$px - 0.1}] [expr {$py - 0.145}] [expr {$px + 0.1}] [expr {$py + 0.145}]
+        std_pin_via $px $py
         set yt [track_y std.below $net]
-        vwire m2 $px [stub_y std.below $net] $py
-        via 2 $px $yt
+        vbar m2 $px [stub_y std.below $net] $py 0.2
+        kit_via 2 $px $yt
     }
 }
 
 # rails join both groups and run on to the ties at the left end
 rect m1 [expr {$std_tie_vss - 0.3}] [expr {$y_std - 0.22}] $std_right [expr {$y_std + 0.22}]
 rect m1 [expr {$std_tie_vdd - 0.3}] [expr {$y_std + 3.56}] $std_right [expr {$y_std + 4.0}]
-via 1 $std_tie_vss $y_std
+kit_via 1 $std_tie_vss $y_std
 set yt [track_y std.below vss]
-vwire m2 $std_tie_vss $yt $y_std
-via 2 $std_tie_vss $yt
-via 1 $std_tie_vdd [expr {$y_std + 3.78}]
+vbar m2 $std_tie_vss $yt $y_std 0.2
+kit_via 2 $std_tie_vss $yt
+kit_via 1 $std_tie_vdd [expr {$y_std + 3.78}]
 set yt [track_y std.above vdd]
-vwire m2 $std_tie_vdd [expr {$y_std + 3.78}] $yt
-via 2 $std_tie_vdd $yt
+vbar m2 $std_tie_vdd [expr {$y_std + 3.78}] $yt 0.2
+kit_via 2 $std_tie_vdd $yt
 
 # ------------------------------------------------------------------------------
 # Capacitors
@@ -1007,12 +926,12 @@ set y_cap [expr {$y + 14.0}]
 set cap_points {}
 set x_cap [expr {$x_dev + 12.0}]
 foreach {inst net drop} {xcvcg vcg 11.0 xcq q 12.5} {
-    device $inst cap_cmim $x_cap $y_cap [list w 18 l 18 doports 0]
+    device [unique $inst] cap_cmim $x_cap $y_cap [list w 18 l 18 doports 0] 0 comparator_
     rect m6 [expr {$x_cap - 9.0}] [expr {$y_cap - 9.0}] [expr {$x_cap + 9.0}] [expr {$y_cap + 9.0}]
     set x_via [expr {$x_cap - 7.0}]
     set y_via [expr {$y_cap - $drop}]
     rect m6 [expr {$x_via - 0.82}] [expr {$y_via - 0.82}] [expr {$x_via + 0.82}] [expr {$y_cap - 8.0}]
-    via 5 $x_via $y_via 0.62
+    kit_via 5 $x_via $y_via 0.62
     rect m5 [expr {$x_via - 0.6}] [expr {$y_via - 0.6}] [expr {$x_via + 0.6}] [expr {$y_via + 0.6}]
     lappend cap_points [list $net $x_via $y_via]
     set x_cap [expr {$x_cap + 23.0}]
@@ -1174,7 +1093,7 @@ dict for {band taps} $band_taps {
         if {[dict exists $spine_x $net]} {
             set xsp [dict get $spine_x $net]
             dict lappend reach $net $xsp
-            via 3 $xsp [track_y $band $net]
+            kit_via 3 $xsp [track_y $band $net]
             dict lappend spine_ys $net [track_y $band $net]
         }
     }
@@ -1184,7 +1103,7 @@ dict for {band taps} $band_taps {
         if {$yt > $guard_lo && $yt < $guard_hi} {
             foreach x $guard_xs {
                 dict lappend reach vss $x
-                via 3 $x $yt
+                kit_via 3 $x $yt
                 dict lappend guard_ys $x $yt
             }
         }
@@ -1212,7 +1131,7 @@ dict for {band taps} $band_taps {
             set x1 [expr {$middle - 0.3}]
             set x2 [expr {$middle + 0.3}]
         }
-        hwire m3 $x1 $x2 $yt
+        hbar m3 $x1 $x2 $yt
     }
 
     # shields span every pair of the band and tie to the guards they cross
@@ -1232,11 +1151,11 @@ dict for {band taps} $band_taps {
         }
         foreach shield $shields {
             set yt [track_y $band $shield]
-            hwire m3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $yt
+            hbar m3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $yt
             set tied 0
             foreach x $guard_xs {
                 if {$x >= $x1 && $x <= $x2 && $yt > $guard_lo && $yt < $guard_hi} {
-                    via 3 $x $yt
+                    kit_via 3 $x $yt
                     dict lappend guard_ys $x $yt
                     set tied 1
                 }
@@ -1250,14 +1169,14 @@ dict for {band taps} $band_taps {
 
 foreach x $guard_xs {
     set ys [lsort -real [dict get $guard_ys $x]]
-    vwire m4 $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.3
+    vbar m4 $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.3
 }
 
 foreach point $cap_points {
     lassign $point net x y
     set xsp [dict get $spine_x $net]
-    hwire m5 $xsp $x $y 0.4
-    via 4 $xsp $y
+    hbar m5 $xsp $x $y 0.4
+    kit_via 4 $xsp $y
     dict lappend spine_ys $net $y
 }
 
@@ -1276,7 +1195,7 @@ dict for {net ys} $spine_ys {
         set ys [dict get $spine_ends $net]
     }
     set xsp [dict get $spine_x $net]
-    vwire m4 $xsp [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.3
+    vbar m4 $xsp [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.3
 }
 
 # ------------------------------------------------------------------------------
@@ -1285,17 +1204,16 @@ dict for {net ys} $spine_ys {
 
 foreach net $ports {
     set ys [lsort -real [dict get $spine_ys $net]]
-    port_label $net m4 [dict get $spine_x $net] [lindex $ys 0]
+    set x [dict get $spine_x $net]
+    set y [lindex $ys 0]
+    pin $net m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # ------------------------------------------------------------------------------
 # Write
 # ------------------------------------------------------------------------------
 
-set saved [units]
-units microns
-property MASKHINTS_EXTBLOCK [join $extblock " "]
-units {*}$saved
+extblock_hint {*}$extblock
 
 save comparator
 foreach cell [cellname list children comparator] {

@@ -2,13 +2,9 @@
 # dac.tcl  Layout of the RZ and HRZ current-steering DACs
 # ==============================================================================
 
-set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+source [file join [file dirname [info script]] draw.tcl]
 
-# Views left by an earlier run would be read back and drawn over, so this
-# cell's own views go first. Other cells share the folder.
-foreach view [glob -nocomplain dac.mag dac_*.mag dac.gds] {
-    file delete $view
-}
+clear_views dac
 drc off
 
 # ------------------------------------------------------------------------------
@@ -82,77 +78,14 @@ set site_map {
 }
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Well tap
 # ------------------------------------------------------------------------------
-
-# microns, on the 5 nm grid
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {w 0.3}} {
-    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] \
-        [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] \
-        [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
-}
-
-# 0.3 by 0.5 um pad, the long side vertical (v) or horizontal (h)
-proc pad {layer x y {dir v}} {
-    if {$dir eq "v"} {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    } else {
-        rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    }
-}
-
-proc cut {level x y} {
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Vias from metal $from up to metal $to, with pads on the levels between.
-# The end levels are the wires' own.
-proc stack {from to x y {dir v}} {
-    for {set level $from} {$level < $to} {incr level} {
-        cut $level $x $y
-        if {$level > $from} {
-            pad m$level $x $y $dir
-        }
-    }
-}
-
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # n tap in a well: contact strip, n+ implant and metal1
 proc ntap {x1 y1 x2 y2} {
     rect nsc $x1 $y1 $x2 $y2
     rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-}
-
-proc ptap {x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    sg13g2::subconn_draw
 }
 
 # ------------------------------------------------------------------------------
@@ -167,8 +100,7 @@ proc device_cell {name generator params} {
     save $name
 }
 
-# Magic leaves the rppd's EXTBlock out of the GDS, so each segment cell
-# gets it as a mask hint, which is its poly grown by 0.18 um.
+# EXTBlock hint, the segment's poly grown by 0.18 um
 proc resistor_cell {name w l} {
     load $name
     box values 0 0 0 0
@@ -176,10 +108,7 @@ proc resistor_cell {name w l} {
         [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
     set half_x [expr {$w / 2.0 + 0.18}]
     set half_y [expr {$l / 2.0 + 0.43 + 0.18}]
-    set saved [units]
-    units microns
-    property MASKHINTS_EXTBLOCK "-$half_x -$half_y $half_x $half_y"
-    units {*}$saved
+    extblock_hint -$half_x -$half_y $half_x $half_y
     save $name
 }
 
@@ -243,8 +172,7 @@ save dac_inv
 # Top cell
 # ------------------------------------------------------------------------------
 
-gds readonly true
-gds read $stdcell_gds
+read_stdcells
 
 load dac
 catch {cellname delete (UNNAMED)}
@@ -366,20 +294,15 @@ set crz_track   [expr {$cascode_bottom + 2.0}]
 place dac_cascode_rz $cascode_rz_x [expr {$cascode_bottom + 2.095}]
 place dac_cascode_hz $cascode_hz_x [expr {$cascode_bottom + 1.745}]
 
-for {set k 0} {$k <= 8} {incr k} {
-    set x [expr {$cascode_rz_x + ($k - 4) * 0.88}]
-    if {$k % 2 == 0} {
-        cut 1 $x $crz_track
-    } else {
-        cut 1 $x $drain_track
-    }
-}
-for {set k 0} {$k <= 4} {incr k} {
-    set x [expr {$cascode_hz_x + ($k - 2) * 0.88}]
-    if {$k % 2 == 0} {
-        cut 1 $x $chz_track
-    } else {
-        cut 1 $x $drain_track
+# sources on crz or chz, drains on the drain track
+foreach x0 [list $cascode_rz_x $cascode_hz_x] nf {8 4} source_track [list $crz_track $chz_track] {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + ($k - $nf / 2) * 0.88}]
+        if {$k % 2 == 0} {
+            cut 1 $x $source_track
+        } else {
+            cut 1 $x $drain_track
+        }
     }
 }
 
@@ -399,7 +322,7 @@ foreach x [list $gate_rz_x $gate_hz_x] w {4.0 3.3} {
     set bar [expr {$cascode_bottom + $w + 0.14}]
     rect m1 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] [expr {$bar + 0.555}]
     set via_y [expr {$bar + 0.405}]
-    stack 1 3 $x $via_y
+    stack 1 3 $x $via_y v between
     vwire m3 $x $via_y $vss_line_y
     cut 2 $x $vss_line_y
 }
@@ -454,7 +377,7 @@ hwire m2 0.15 $ibias_x $ibias_y
 
 # pref from xmb1's drain to the left spine
 set pref_x [expr {$bias_right_x + 4.19}]
-stack 1 3 $pref_x $bias_y
+stack 1 3 $pref_x $bias_y v between
 hwire m3 [left $spine_offset(pref)] $pref_x $bias_y
 
 # ------------------------------------------------------------------------------
@@ -485,7 +408,7 @@ proc dump {cell x0 l upper_y outer_sign} {
     vwire m1 $outer_x $::dump_lower_y $upper_y
     cut 1 $inner_x $::dump_lower_y
     vwire m2 $inner_x $::dump_lower_y $::vss_line_y
-    stack 1 3 $inner_x $upper_y
+    stack 1 3 $inner_x $upper_y v between
     return $inner_x
 }
 
@@ -635,7 +558,7 @@ foreach {driver cell side track net} $switches {
     # drain strip up to its exit
     set drain_x [expr {$x + $side * 0.255}]
     rect m1 [expr {$drain_x - 0.13}] $strip_top [expr {$drain_x + 0.13}] [expr {$drain_exit_y + 0.2}]
-    stack 1 3 $drain_x $drain_exit_y
+    stack 1 3 $drain_x $drain_exit_y v between
     dict lappend drains $net $drain_x
 }
 
@@ -700,13 +623,6 @@ pin vss    m1 [expr {$width - 1.0}] [expr {$vss_line_y - 1.0}] $width $vss_line_
 # ------------------------------------------------------------------------------
 
 save dac
-
-# The kit cell's view is written only where no other cell's script has
-# written it, because every script reads it from the same kit GDS.
-if {![file exists sg13g2_nand2_1.mag]} {
-    load sg13g2_nand2_1
-    save sg13g2_nand2_1
-    load dac
-}
+save_kit_views dac sg13g2_nand2_1
 gds write dac.gds
 quit -noprompt

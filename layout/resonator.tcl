@@ -2,12 +2,9 @@
 # resonator.tcl  Layout of the resonator core
 # ==============================================================================
 
-set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+source [file join [file dirname [info script]] draw.tcl]
 
-# Views left by an earlier run would be loaded and drawn over, so they go.
-foreach view [glob -nocomplain resonator.mag resonator_*.mag resonator.gds] {
-    file delete $view
-}
+clear_views resonator
 
 drc off
 snap internal
@@ -50,75 +47,17 @@ set track_y [dict create \
 set shield_y {98.0 95.0 92.0 89.0 86.0}
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Top metal stack
 # ------------------------------------------------------------------------------
-
-proc um {value} {
-    return [format %.4fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {w 0.3}} {
-    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] \
-        [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] \
-        [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
-}
-
-# 0.3 by 0.5 um pad, long side vertical
-proc pad {layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-}
-
-# via of levels 1 to 4 with its pads
-proc via {level x y} {
-    pad [lindex {m1 m2 m3 m4} [expr {$level - 1}]] $x $y
-    pad [lindex {m2 m3 m4 m5} [expr {$level - 1}]] $x $y
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-    }
-}
 
 # TopMetal2 down to metal3: TopVia2, TopVia1, then the small vias
 proc top_stack {x y} {
-    rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect m6 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
-    rect m5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    square m7   $x $y 1.0
+    square m6   $x $y 1.2
+    square via6 $x $y 0.95
+    square m5   $x $y 0.82
+    square via5 $x $y 0.31
     stack 3 5 $x $y
-}
-
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x] [um $y]
-}
-
-proc device {inst gen x y params} {
-    set cell [magic::gencell_makecell sg13g2::$gen {*}$params]
-    place $cell $x $y
-    identify $inst
-    return $cell
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # ------------------------------------------------------------------------------
@@ -129,20 +68,23 @@ proc pin {name layer x1 y1 x2 y2} {
 # from its leftmost to its rightmost point.
 set track_points [dict create]
 
-proc drop {net x y} {
+# stub and via onto the net's track
+proc to_track {net x y layer level} {
     global track_y track_points
     set yt [dict get $track_y $net]
-    vwire m2 $x $yt $y
-    via 2 $x $yt
+    vwire $layer $x $y $yt
+    via $level $x $yt
     dict lappend track_points $net $x
 }
 
+# from a pin above, on metal2
+proc drop {net x y} {
+    to_track $net $x $y m2 2
+}
+
+# from a pin below, on metal4
 proc rise {net x y} {
-    global track_y track_points
-    set yt [dict get $track_y $net]
-    vwire m4 $x $y $yt
-    via 3 $x $yt
-    dict lappend track_points $net $x
+    to_track $net $x $y m4 3
 }
 
 proc draw_tracks {} {
@@ -163,18 +105,14 @@ proc draw_tracks {} {
 # Devices
 # ------------------------------------------------------------------------------
 
-# rppd segment with its EXTBlock as a mask hint, which Magic leaves out of
-# the GDS. Across a bank the hint reaches half the pitch, so that the
-# segments share one EXTBlock.
+# rppd segment. Across a bank its EXTBlock hint reaches half the pitch, so
+# that the segments share one EXTBlock.
 proc segment {inst x y w l pitch} {
     set cell [device $inst rppd $x $y [list w $w l $l nx 1 guard 0 bar 0 vias 0 doports 0]]
     set half_x [expr {$pitch / 2.0}]
     set half_y [expr {$l / 2.0 + 0.61}]
     load $cell
-    set saved [units]
-    units microns
-    property MASKHINTS_EXTBLOCK "-$half_x -$half_y $half_x $half_y"
-    units {*}$saved
+    extblock_hint -$half_x -$half_y $half_x $half_y
     load resonator
 }
 
@@ -250,12 +188,7 @@ proc mos {inst type w l nf x y a gate} {
 
     # tap row
     if {$type eq "nmos"} {
-        set saved [units]
-        units microns
-        box values [um [expr {$x - $half}]] [um [expr {$tap_y - 0.08}]] \
-            [um [expr {$x + $half}]] [um [expr {$tap_y + 0.08}]]
-        sg13g2::subconn_draw
-        units {*}$saved
+        ptap [expr {$x - $half}] [expr {$tap_y - 0.08}] [expr {$x + $half}] [expr {$tap_y + 0.08}]
     } else {
         rect nsc [expr {$x - $half}] [expr {$tap_y - 0.08}] [expr {$x + $half}] [expr {$tap_y + 0.08}]
         rect nsd [expr {$x - $half - 0.07}] [expr {$tap_y - 0.15}] \
@@ -293,8 +226,7 @@ proc mos {inst type w l nf x y a gate} {
 
 # Children are read from their GDS, not their .mag views: read-only cells
 # keep every layer, EXTBlock among them, which Magic would leave out.
-gds readonly true
-gds read $stdcell_gds
+read_stdcells
 foreach child {opamp cap_array servo} {
     gds read $child.gds
 }

@@ -2,10 +2,9 @@
 # servo.tcl  Layout of the summing-node common-mode servo
 # ==============================================================================
 
-# Views left by an earlier run would be loaded and drawn over, so they go.
-foreach view [glob -nocomplain servo.mag servo_*.mag servo.gds] {
-    file delete $view
-}
+source [file join [file dirname [info script]] draw.tcl]
+
+clear_views servo
 drc off
 snap internal
 
@@ -58,64 +57,13 @@ set x_cap      27.4
 set y_cap      21.3
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Contact strip via
 # ------------------------------------------------------------------------------
-
-# coordinates in um, snapped to the 5 nm grid
-proc g {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] \
-        [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {w 0.3}} {
-    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] \
-        [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] \
-        [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
-}
-
-proc pad {layer x y {half 0.2}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc cut {level x y} {
-    pad via$level $x $y 0.1
-}
-
-# via stack from metal $from up to metal $to, with 0.4 um pads
-proc stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        cut $level $x $y
-        pad m$level $x $y
-        pad m[expr {$level + 1}] $x $y
-    }
-}
 
 # via2 onto a generator's 0.2 um contact strip, landing on a metal3 track
 proc strip_via {x y} {
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     cut 2 $x $y
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [g $x] [g $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # ------------------------------------------------------------------------------
@@ -133,8 +81,7 @@ proc mos_cell {name type params} {
     save $name
 }
 
-# Magic leaves EXTBlock out of the rppd's GDS, so each resistor cell gets it
-# as a mask hint. Across the segments it reaches half the pitch, so that the
+# Across the segments the EXTBlock hint reaches half the pitch, so that the
 # hints of neighbouring cells meet.
 proc resistor_cell {name l nx} {
     load $name
@@ -143,7 +90,7 @@ proc resistor_cell {name l nx} {
         [list w 0.5 l $l nx $nx guard 0 bar 0 vias 0 doports 0]]
     set half_x [expr {(($nx - 1) * 0.98 + 0.5) / 2.0 + 0.24}]
     set half_y [expr {$l / 2.0 + 0.61}]
-    property MASKHINTS_EXTBLOCK "-$half_x -$half_y $half_x $half_y"
+    extblock_hint -$half_x -$half_y $half_x $half_y
     save $name
 }
 
@@ -181,8 +128,7 @@ proc contact_x {x0 l nf k} {
 rect m1 0 0 $width $rail
 rect m1 0 [expr {$height - $rail}] $width $height
 
-box values [g 0.6] [g 0.67] [g [expr {$width - 0.6}]] [g 0.83]
-sg13g2::subconn_draw
+ptap 0.6 0.67 [expr {$width - 0.6}] 0.83
 
 # ------------------------------------------------------------------------------
 # Mirror and sink
@@ -208,7 +154,7 @@ for {set k 1} {$k <= 7} {incr k 2} {
 }
 hwire m3 [contact_x $x_sink 2.0 8 1] $x_out $y_sink_out
 strip_via $x_out $y_sink_out
-pad m2 $x_out $y_sink_out 0.15
+square m2 $x_out $y_sink_out 0.15
 
 # diode drain to its gate bar, dref wire from above
 set x_diode [contact_x $x_mirror 2.0 2 0]
@@ -216,20 +162,20 @@ rect m1 [expr {$x_diode - 0.15}] [expr {$y_nmos + 0.7}] \
     [expr {$x_diode + 0.15}] [expr {$gate_bar + 0.08}]
 set y_gate_via [expr {$y_nmos + 1.75}]
 vwire m1 $x_dref $gate_bar $y_gate_via
-stack 1 2 $x_dref $y_gate_via
+stack 1 2 $x_dref $y_gate_via square
 
 # first from the mirror drain to the sink gates
 set x_sink_gate [expr {[contact_x $x_sink 2.0 8 0] + 1.19}]
-stack 1 2 $x_first $y_gate_via
+stack 1 2 $x_first $y_gate_via square
 hwire m1 $x_first $x_sink_gate $y_gate_via
 vwire m1 $x_sink_gate $gate_bar $y_gate_via
 
 # first to the Miller cap's bottom plate on metal5
 set y_plate_tab 5.7
 set x_plate_via 27.0
-stack 2 3 $x_first $y_plate_tab
+stack 2 3 $x_first $y_plate_tab square
 hwire m3 $x_first $x_plate_via $y_plate_tab
-stack 3 5 $x_plate_via $y_plate_tab
+stack 3 5 $x_plate_via $y_plate_tab square
 rect m5 [expr {$x_plate_via - 0.2}] [expr {$y_plate_tab - 0.3}] \
     [expr {$x_cap + 0.3}] [expr {$y_plate_tab + 0.3}]
 
@@ -291,11 +237,11 @@ foreach chain [list $chain_sen $chain_ref] {
 
 # tail ends on the left, joined and taken to the tail wire
 hwire m1 $x_tail [segment_x 1] $y_head_top
-stack 1 2 $x_tail $y_head_top
+stack 1 2 $x_tail $y_head_top square
 
 # source ends on the right, up to the input row
-stack 1 2 [segment_x 18] $y_head_top
-stack 1 2 [segment_x 19] $y_head_top
+stack 1 2 [segment_x 18] $y_head_top square
+stack 1 2 [segment_x 19] $y_head_top square
 
 # ------------------------------------------------------------------------------
 # Zero resistor
@@ -308,15 +254,15 @@ set y_zero_bottom [expr {$y_resistor - 19.4 / 2.0 - 0.28}]
 
 # bottom end on out
 hwire m1 $x_zero $x_out $y_zero_bottom
-stack 1 2 $x_out $y_zero_bottom
+stack 1 2 $x_out $y_zero_bottom square
 
 # top end up to TopMetal1 and over to the cap's top plate
-pad m1 $x_zero $y_zero_top 0.25
-stack 1 5 $x_zero $y_zero_top
+square m1 $x_zero $y_zero_top 0.25
+stack 1 5 $x_zero $y_zero_top square
 set x_topvia [expr {$x_zero + 1.3}]
 rect m5 [expr {$x_zero - 0.3}] [expr {$y_zero_top - 0.5}] \
     [expr {$x_topvia + 0.5}] [expr {$y_zero_top + 0.5}]
-pad via5 $x_topvia $y_zero_top 0.31
+square via5 $x_topvia $y_zero_top 0.31
 rect m6 [expr {$x_topvia - 0.82}] [expr {$y_zero_top - 0.82}] \
     [expr {$x_cap + 2.0}] [expr {$y_zero_top + 0.82}]
 
@@ -365,7 +311,7 @@ foreach x [list $x_refa $x_refb] {
     strip_via $x $y_dref_track
 }
 hwire m3 $x_dref $x_refb $y_dref_track
-stack 2 3 $x_dref $y_dref_track
+stack 2 3 $x_dref $y_dref_track square
 vwire m2 $x_dref $y_gate_via $y_dref_track
 
 # tail well tap under the row
@@ -373,7 +319,7 @@ set y_tap [expr {$y_input - 1.895}]
 rect nsc 1.6 [expr {$y_tap - 0.08}] 20.0 [expr {$y_tap + 0.08}]
 rect nsd 1.53 [expr {$y_tap - 0.15}] 20.07 [expr {$y_tap + 0.15}]
 hwire m1 $x_tail 20.0 $y_tap 0.26
-stack 1 2 $x_tail $y_tap
+stack 1 2 $x_tail $y_tap square
 rect nwell 1.2 [expr {$y_tap - 0.45}] 20.4 [expr {$y_input + 1.5}]
 
 # dummies, every terminal on tail
@@ -394,13 +340,13 @@ foreach x [list $x_sensep $x_ref $x_senn] {
 }
 rect m1 [expr {$x_refa + 1.32}] [expr {$input_gate_bar - 0.08}] \
     [expr {$x_refb - 1.32}] [expr {$input_gate_bar + 0.08}]
-stack 1 4 $x_sensep $y_gate_stack
-stack 1 4 $x_ref $y_gate_stack
-stack 1 3 $x_senn $y_gate_stack
+stack 1 4 $x_sensep $y_gate_stack square
+stack 1 4 $x_ref $y_gate_stack square
+stack 1 3 $x_senn $y_gate_stack square
 set y_sensen [expr {$y_gate_stack + 0.6}]
 vwire m3 $x_senn $y_gate_stack $y_sensen
 hwire m3 $x_sensen $x_senn $y_sensen
-stack 3 4 $x_sensen $y_sensen
+stack 3 4 $x_sensen $y_sensen square
 
 # ------------------------------------------------------------------------------
 # Supply row: xtail, then xload's four fingers
@@ -425,14 +371,14 @@ foreach k {2 4} {
 }
 hwire m3 [contact_x $x_supply 2.0 5 2] $x_out $y_supply_out
 strip_via $x_out $y_supply_out
-pad m2 $x_out $y_supply_out 0.15
+square m2 $x_out $y_supply_out 0.15
 vwire m2 $x_out $y_sink_out $y_supply_out
 
 # gates down to the pbias stack
 set supply_gate_bar [expr {$y_supply - 1.125}]
 set y_pbias [expr {$supply_gate_bar - 0.9}]
 rect m1 [expr {$x_pbias - 0.15}] $y_pbias [expr {$x_pbias + 0.15}] $supply_gate_bar
-stack 1 4 $x_pbias $y_pbias
+stack 1 4 $x_pbias $y_pbias square
 
 # well on vdd, tapped under the rail
 set y_rail_tap [expr {$height - $rail / 2.0}]
@@ -455,7 +401,7 @@ set port_bottom [dict create \
     pbias $y_pbias out $y_supply_out]
 set port_x [dict create \
     sensep $x_sensep sensen $x_sensen ref $x_ref pbias $x_pbias out $x_outport]
-stack 3 4 $x_outport $y_supply_out
+stack 3 4 $x_outport $y_supply_out square
 dict for {net x} $port_x {
     vwire m4 $x [dict get $port_bottom $net] [expr {$height - 0.15}]
 }
