@@ -550,9 +550,9 @@ foreach side {-1 1} {
         [expr {max($x_spine, $x_cap) + 0.2}] [expr {$y_out + 0.2}]
 
     # zero resistor from the first stage to the top plate
-    resistor xrz$suffix $x_zero $y_zero 2.0 6.0 1
-    set y_low  [expr {$y_zero - 3.28}]
-    set y_high [expr {$y_zero + 3.28}]
+    resistor xrz$suffix $x_zero $y_zero 2.0 5.25 1
+    set y_low  [expr {$y_zero - 2.905}]
+    set y_high [expr {$y_zero + 2.905}]
     foreach y [list $y_low $y_high] {
         rect m1 [expr {$x_zero - 0.98}] [expr {$y - 0.15}] [expr {$x_zero + 0.98}] [expr {$y + 0.15}]
     }
@@ -602,7 +602,7 @@ foreach side {-1 1} {
     stack 1 5 $x_inner $y_head_top
 
     # sense cap: top plate on the output through a tab under the Miller cap
-    cap xcsense$suffix $x_small $y_small 5.7
+    cap xcsense$suffix $x_small $y_small 7.0
     set y_tab -32.9
     rect m5 [expr {$x_small - 0.8}] [expr {$y_tab - 0.7}] \
         [expr {$x_small + 0.8}] [expr {$y_out - 11.65}]

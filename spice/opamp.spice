@@ -43,9 +43,11 @@ xploadn   outn    pbias   vdd     vdd     sg13_lv_pmos w=180u  l=0.3u ng=36
 
 * Miller compensation
 * Rz is well above 1/gm2, so its zero sits in the left half plane near the
-* loop UGB and adds lead there.
-xrzp      stage1p zp      vss     rppd    w=2u   l=6u  b=0                   $ 800 Ohm
-xrzn      stage1n zn      vss     rppd    w=2u   l=6u  b=0
+* loop UGB and adds lead there. Above the zero the loop gain flattens near
+* gm1 (Rz - 1/gm2), so at ff, -40 C with wcs resistors a larger Rz pushes
+* the crossover out to the output pole.
+xrzp      stage1p zp      vss     rppd    w=2u   l=5.25u b=0                 $ 715 Ohm, 60 deg at ff wcs -40 C and ss bcs 85 C
+xrzn      stage1n zn      vss     rppd    w=2u   l=5.25u b=0
 xccp      zp      outp    cap_cmim w=23.1u l=23.1u                           $ 0.8 pF, 250 MHz loop UGB
 xccn      zn      outn    cap_cmim w=23.1u l=23.1u
 
@@ -55,14 +57,16 @@ xccn      zn      outn    cap_cmim w=23.1u l=23.1u
 
 * Resistors sense the output common mode and scale it by 0.3, so that the
 * PMOS pair of the CMFB sits near ground as the input pair does. The caps
-* keep the divider flat in frequency. The opamp_loop testbench injects into
-* net cmsense by name, so the layout must keep that label.
+* keep the divider flat in frequency. The sense pair's gate and the cmsense
+* wire add over 100 fF to the bottom, and the top caps cover it at bcs,
+* where the cmim share is least. The opamp_loop testbench injects into net
+* cmsense by name, so the layout must keep that label.
 xrsensep  outp    cmsense vss     rppd    w=0.5u l=295u b=0                  $ 150 kOhm
 xrsensen  outn    cmsense vss     rppd    w=0.5u l=295u b=0                  $ 150 kOhm
 xrsenseg  cmsense vss     vss     rppd    w=0.5u l=63u  b=0                  $ 32.1 kOhm
-xcsensep  outp    cmsense cap_cmim w=5.7u  l=5.7u                            $ 50 fF
-xcsensen  outn    cmsense cap_cmim w=5.7u  l=5.7u                            $ 50 fF
-xcsenseg  cmsense vss     cap_cmim w=11.9u l=11.9u                           $ 215 fF, 4.67 x 50 fF with the gate
+xcsensep  outp    cmsense cap_cmim w=7u    l=7u                              $ 73 fF, flat divider with the gate at bcs
+xcsensen  outn    cmsense cap_cmim w=7u    l=7u                              $ 73 fF
+xcsenseg  cmsense vss     cap_cmim w=11.9u l=11.9u                           $ 215 fF
 
 * reference 0.15 vdd, which is 0.3 vdd/2
 xrreft    vdd     cmref   vss     rppd    w=0.5u l=200.6u b=0                $ 102 kOhm

@@ -24,18 +24,52 @@ was a schematic.
 
 ## 2 Results
 
-Every figure is in `crossings_table.md`, which `tools/crossings_table.tcl`
-generates from the runs, with the command that made each. The rows missed
-there are listed below.
+Every figure of `make crossings` is in the "Crossings table", which
+`tools/crossings_table.tcl` generates from the runs, with the command that
+made each. It was not regenerated after the mend below and still holds the
+figures of the opamp before it. The rows missed there are listed below, with
+their figures after the mend from `signoff run signoff/crossings.toml`.
 
-| block | crossing | row | figure | limit |
-|---|---|---|---|---|
-| opamp | fast_wcs, -40 C | phase margin, first integrator | 53.5 deg | 55 deg min |
-| opamp | fast_wcs, -40 C | phase margin, second integrator | 50.5 deg | 55 deg min |
-| opamp | slow_bcs, 85 C | CMFB phase margin | 53.9 deg | 55 deg min |
+| block | crossing | row | before | after | limit |
+|---|---|---|---|---|---|
+| opamp | fast_wcs, -40 C | phase margin, first integrator | 53.5 deg | 61.7 deg | 55 deg min |
+| opamp | fast_wcs, -40 C | phase margin, second integrator | 50.5 deg | 59.8 deg | 55 deg min |
+| opamp | slow_bcs, 85 C | CMFB phase margin | 53.9 deg | 61.9 deg | 55 deg min |
 
-None of them is mended yet, so each stands in `signoff/pending` with its
-figure, and no row of `signoff/crossings.toml` exists. At fast_wcs the opamps
-are at their fastest while the wcs arrays and Miller capacitors load them
-most, which moves the second pole towards the unity-gain frequency. The CMFB
-loop at slow_bcs is the slowest sense divider against the fastest passives.
+## 3 Mended cases
+
+At fast_wcs and -40 C the input pair's gm is at its highest and the wcs
+resistors raise the 800 Ohm nulling resistors by 10%. Above their zero the
+loop gain flattens near gm1 (Rz - 1/gm2), which stayed above 0 dB there, so
+the crossover ran out to 540 MHz and met the output pole. The nulling
+resistors were cut to 715 Ohm (5.25 um in place of 6 um), which balances
+that case against slow_bcs at 85 C, where the zero's lead is needed.
+
+At slow_bcs and 85 C the CMFB sense divider was not flat. The sense pair's
+gate and the cmsense wiring add over 100 fF to its bottom, where about 18 fF
+had been allowed for, and the bcs cmim caps leave that share larger still.
+The divider therefore lagged by 10 deg at the 30 MHz crossover of the CMFB
+loop. The two sense caps from the outputs were raised from 50 fF to 73 fF
+(7 um squares), and the divider now stays within 2 deg up to 100 MHz at that
+corner.
+
+Both changes were drawn in the opamp's layout, and every figure of this
+section comes from opamp_loop on the extracted opamp, cap_array, servo, DAC
+and comparator. The bench was run at the four crossings and at tt, slow and
+fast, at -40 and 85 C each, by a copy of `signoff/crossings.toml` that held
+all seven corners, outside CI. The least figures of those runs are listed
+below.
+
+| row | least figure | where | limit |
+|---|---|---|---|
+| loop UGB, both integrators | 196.7 MHz | slow, 85 C | 100 MHz min |
+| phase margin, both integrators | 59.7 deg | slow_bcs, 85 C | 55 deg min |
+| CMFB phase margin | 61.9 deg | slow_bcs, 85 C | 55 deg min |
+
+The three cases stand as rows of `signoff/crossings.toml`, which runs
+opamp_loop alone at slow_bcs and fast_wcs and at both temperature ends. Its
+limits are its own, because it includes no locked limits file. The other
+benches of `make crossings` were not run again at the crossings after the
+mend. Trim was run again at tt, slow and fast, and bias_loop and startup at
+slow, as the design note "Phase margins missed at the crossings of the
+ranges" records.
