@@ -2,9 +2,10 @@
 # opamp.tcl  Layout of the two-stage Miller opamp with CMFB
 # ==============================================================================
 
-# The script runs in build/layout. A view left by an earlier run would be
-# read back and drawn over, so it is removed first.
-file delete -force opamp.mag opamp.gds
+source [file join [file dirname [info script]] draw.tcl]
+
+clear_views opamp
+
 drc off
 snap internal
 load opamp
@@ -14,52 +15,10 @@ cellname delete (UNNAMED)
 # Helpers
 # ------------------------------------------------------------------------------
 
-# coordinates in um, snapped to the 5 nm grid
-proc g {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-proc pad {layer x y {half 0.2}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# The kit's via procedures read the box in internal units.
-proc via {n x y {size 0.2}} {
-    set half [expr {$size / 2.0}]
-    set saved [units]
-    units internal
-    box values [g [expr {$x - $half}]]um [g [expr {$y - $half}]]um \
-        [g [expr {$x + $half}]]um [g [expr {$y + $half}]]um
-    sg13g2::via${n}_draw
-    units {*}$saved
-}
-
-# via stack from metal $from up to metal $to, with landing pads between
-proc stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} {
-        via $n $x $y
-        if {$n + 1 < $to} {
-            pad m[expr {$n + 1}] $x $y
-        }
-    }
-}
-
-proc device {inst gen x y params {orient 0}} {
-    set cell [magic::gencell_makecell sg13g2::$gen {*}$params]
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
-    identify $inst
-    return $cell
-}
-
+# label without a port, 0.2 um square
 proc net_label {net layer x y} {
-    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um \
-        [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
+        [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
 }
 
@@ -113,11 +72,11 @@ proc tie {layer net x y} {
     set level [string index $layer 1]
     if {[supply $net]} {
         if {$level > 1} {
-            stack 1 $level $x $y
+            stack 1 $level $x $y square between kit_via
         }
         return
     }
-    stack $level 4 $x $y
+    stack $level 4 $x $y square between kit_via
     dict lappend spine_points $net [list $x $y]
 }
 
@@ -165,7 +124,7 @@ proc strip {inst type l w x0 y0 cnets gnets tracks gates {exits {}} {options {}}
     for {set k 0} {$k <= $nf} {incr k} {
         set net [lindex $cnets $k]
         set x [expr {$x0 + ($k - $nf / 2.0) * $pitch}]
-        via 2 $x [expr {$y0 + [dict get $tracks $net]}]
+        kit_via 2 $x [expr {$y0 + [dict get $tracks $net]}]
         dict lappend contacts $net $x
     }
     dict for {net xs} $contacts {
@@ -195,7 +154,7 @@ proc strip {inst type l w x0 y0 cnets gnets tracks gates {exits {}} {options {}}
             set height [expr {max(0.29, 0.15 / $pad_width)}]
             rect m2 [expr {$x - $pad_width / 2.0}] [expr {$top + 0.075}] \
                 [expr {$x + $pad_width / 2.0}] [expr {$top + 0.075 + $height}]
-            via 2 $x [expr {$top + 0.22}]
+            kit_via 2 $x [expr {$top + 0.22}]
             rect m3 [expr {$x - 0.1}] [expr {$top + 0.12}] [expr {$x + 0.1}] [expr {$top + 1.85}]
         }
         dict lappend bars $net $x
@@ -225,11 +184,7 @@ proc strip {inst type l w x0 y0 cnets gnets tracks gates {exits {}} {options {}}
 # rail from $xa to $xb.
 proc tap_row {kind x1 x2 y xa xb} {
     if {$kind eq "p"} {
-        set saved [units]
-        units microns
-        box values [g $x1]um [g [expr {$y - 0.08}]]um [g $x2]um [g [expr {$y + 0.08}]]um
-        sg13g2::subconn_draw
-        units {*}$saved
+        ptap $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
     } else {
         rect nsc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
         rect nsd [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
@@ -496,20 +451,8 @@ proc resistor {inst x y w l nx {orient 0}} {
     set half_x [expr {(($nx - 1) * 0.98 + $w) / 2.0 + 0.24}]
     set half_y [expr {$l / 2.0 + 0.61}]
     load $cell
-    set saved [units]
-    units microns
-    property MASKHINTS_EXTBLOCK "-$half_x -$half_y $half_x $half_y"
-    units {*}$saved
+    extblock_hint -$half_x -$half_y $half_x $half_y
     load opamp
-}
-
-# metal1 over a head contact of a 0.5 um segment, vertical or horizontal
-proc head {x y {across v}} {
-    if {$across eq "v"} {
-        rect m1 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    } else {
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    }
 }
 
 proc cap {inst x y size} {
@@ -518,7 +461,7 @@ proc cap {inst x y size} {
 
 # TopVia1 from a metal5 island up to TopMetal1
 proc topvia {x y} {
-    via 5 $x $y 0.62
+    kit_via 5 $x $y 0.62
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
 }
 
@@ -544,7 +487,7 @@ foreach side {-1 1} {
     # Miller cap: top plate on the zero resistor, bottom plate on the output
     cap xcc$suffix $x_cap $y_out 23.1
     set x_spine [dict get $spine_x out$suffix]
-    via 4 $x_spine $y_out
+    kit_via 4 $x_spine $y_out
     dict lappend spine_points out$suffix [list $x_spine $y_out]
     rect m5 [expr {min($x_spine, $x_cap) - 0.2}] [expr {$y_out - 0.2}] \
         [expr {max($x_spine, $x_cap) + 0.2}] [expr {$y_out + 0.2}]
@@ -557,14 +500,14 @@ foreach side {-1 1} {
         rect m1 [expr {$x_zero - 0.98}] [expr {$y - 0.15}] [expr {$x_zero + 0.98}] [expr {$y + 0.15}]
     }
     set x_spine [dict get $spine_x stage1$suffix]
-    via 4 $x_spine $y_low
+    kit_via 4 $x_spine $y_low
     dict lappend spine_points stage1$suffix [list $x_spine $y_low]
     rect m5 [expr {min($x_spine, $x_zero) - 0.2}] [expr {$y_low - 0.2}] \
         [expr {max($x_spine, $x_zero) + 0.2}] [expr {$y_low + 0.2}]
-    stack 1 5 $x_zero $y_low
+    stack 1 5 $x_zero $y_low square between kit_via
     set x_stack [expr {$x_zero + $side * 0.6}]
     set x_top   [expr {$x_zero - $side * 0.75}]
-    stack 1 5 $x_stack $y_high
+    stack 1 5 $x_stack $y_high square between kit_via
     rect m5 [expr {min($x_stack, $x_top) - 0.6}] [expr {$y_high - 0.78}] \
         [expr {max($x_stack, $x_top) + 0.6}] [expr {$y_high + 0.78}]
     topvia $x_top $y_high
@@ -594,12 +537,12 @@ foreach side {-1 1} {
     }
     set x_outer [lindex $xs 0]
     set x_inner [lindex $xs 9]
-    head $x_outer $y_head_top
-    head $x_inner $y_head_top
-    stack 1 5 $x_outer $y_head_top
+    pad m1 $x_outer $y_head_top h
+    pad m1 $x_inner $y_head_top h
+    stack 1 5 $x_outer $y_head_top square between kit_via
     rect m5 [expr {$x_outer - 0.3}] [expr {$y_head_top - 0.2}] \
         [expr {$x_outer + 0.3}] [expr {$y_out - 11.65}]
-    stack 1 5 $x_inner $y_head_top
+    stack 1 5 $x_inner $y_head_top square between kit_via
 
     # sense cap: top plate on the output through a tab under the Miller cap
     cap xcsense$suffix $x_small $y_small 7.0
@@ -617,7 +560,7 @@ foreach side {-1 1} {
 rect m5 [expr {-$sense_inner - 0.2}] [expr {$y_head_top - 0.2}] \
     [expr {$sense_inner + 0.2}] [expr {$y_head_top + 0.2}]
 set x_spine [dict get $spine_x cmsense]
-via 4 $x_spine $y_head_top
+kit_via 4 $x_spine $y_head_top
 dict lappend spine_points cmsense [list $x_spine $y_head_top]
 
 # ------------------------------------------------------------------------------
@@ -674,12 +617,12 @@ foreach {k side net} {
 } {
     set x [bank_x $k $side]
     set y [bank_y $k]
-    head $x $y h
-    via 1 $x $y
+    pad m1 $x $y v
+    kit_via 1 $x $y
     set x_spine [dict get $spine_x $net]
     rect m2 [expr {min($x, $x_spine) - 0.15}] [expr {$y - 0.15}] \
         [expr {max($x, $x_spine) + 0.15}] [expr {$y + 0.15}]
-    stack 2 4 $x_spine $y
+    stack 2 4 $x_spine $y square between kit_via
     dict lappend spine_points $net [list $x_spine $y]
 }
 foreach k {2 3} {
@@ -691,7 +634,7 @@ rect m1 [expr {[bank_x 2 1] - 0.15}] [expr {[bank_y 3] - 0.25}] \
     [expr {[bank_x 2 1] + 0.15}] [expr {[bank_y 2] + 0.25}]
 
 # vdd for the divider taken from the supply rail in the PMOS rows
-stack 1 4 $supply_right $tap_pload
+stack 1 4 $supply_right $tap_pload square between kit_via
 dict lappend spine_points vddbank [list $supply_right $tap_pload]
 
 # cmsense to vss cap beside the bank: top plate over the bank to cmsense
@@ -700,14 +643,14 @@ set y_csg [expr {$y_bank - 6.5}]
 cap xcsenseg $x_csg $y_csg 11.9
 set x_end [bank_x 0 -1]
 set y_end [bank_y 0]
-stack 2 5 $x_end $y_end
+stack 2 5 $x_end $y_end square between kit_via
 rect m5 [expr {$x_end - 1.8}] [expr {$y_end - 0.78}] [expr {$x_end + 0.4}] [expr {$y_end + 0.78}]
 topvia [expr {$x_end - 1.0}] $y_end
 rect m6 [expr {$x_end - 1.82}] [expr {$y_end - 0.82}] [expr {$x_csg - 4.0}] [expr {$y_end + 0.82}]
 rect m6 [expr {$x_csg - 5.64}] [expr {$y_csg + 4.0}] [expr {$x_csg - 4.0}] [expr {$y_end + 0.82}]
 set x_tie 35.6
 rect m5 [expr {$x_csg + 6.0}] [expr {$y_csg - 0.2}] [expr {$x_tie + 0.2}] [expr {$y_csg + 0.2}]
-stack 1 5 $x_tie $y_csg
+stack 1 5 $x_tie $y_csg square between kit_via
 rect m1 [expr {$x_tie - 0.2}] [expr {$y_csg - 0.15}] $supply_right [expr {$y_csg + 0.15}]
 
 # ------------------------------------------------------------------------------

@@ -97,7 +97,7 @@ phase margins fall below 55 degrees; they stand in `signoff/pending`.
 Two commands set the project up and run it:
 
 ```
-make modulator    # the main job: the whole modulator on transistors at typical
+make modulator    # the main job: the whole modulator on transistors at typical, about 13 minutes
 make test         # unit tests, the tuner's testbench and its reset test
 ```
 
@@ -133,7 +133,7 @@ The folders are listed below.
 |---|---|
 | spice/ | one block a file: opamp, cap_array, servo, resonator, comparator, dac, clocking, ctbpsd |
 | bench/ | ngspice benches, the reset test of the tuner and the crossings' configuration |
-| layout/ | one Magic Tcl script a drawn cell: opamp, cap_array, servo, resonator, comparator, clocking, dac |
+| layout/ | one Magic Tcl script a drawn cell (opamp, cap_array, servo, resonator, comparator, clocking, dac) and draw.tcl, the drawing procedures that they source |
 | rtl/ | notch_tuner and its generated cosine table |
 | model/ | the real-number SystemVerilog model of the modulator |
 | flow/ | the script and configuration of the OpenROAD flow of notch_tuner |
