@@ -18,13 +18,13 @@ RTL        := rtl/notch_tuner.sv rtl/cosine_table.svh
 TUNER_TEST := tests/tuner/modulator_standin.sv tests/tuner/tb_notch_tuner.sv
 
 .PHONY: all rtl layout test test-units test-tuner test-generated logic-reset \
-        bench modulator crossings plots layout-plot signoff pending clean
+        bench modulator crossings model-crossings plots layout-plot signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-all: rtl layout model-build
+all: rtl layout extracted model-build
 
 rtl: $(BUILD)/logic/notch_tuner.json
 
@@ -63,6 +63,28 @@ $(BUILD)/layout/resonator.gds: $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_arr
                               $(BUILD)/layout/servo.gds
 
 # ------------------------------------------------------------------------------
+# Extraction with parallel MOS merged
+# ------------------------------------------------------------------------------
+
+# The modulator configurations simulate these netlists. Each starts from the
+# capacitance-only Magic extraction of the cell's own configuration, which
+# carries the schematic's net names, and only its MOS are merged.
+MERGED_CELLS := resonator dac comparator
+
+.PHONY: extracted
+
+extracted: $(MERGED_CELLS:%=$(BUILD)/extracted_merged/%.spice)
+
+$(BUILD)/extracted_merged/%.spice: $(BUILD)/layout/%.gds spice/%.spice signoff/%.toml tools/extract.tcl
+	@mkdir -p $(@D) $(BUILD)/extracted_magic/log
+	signoff extract signoff/$*.toml $* --to $(BUILD)/extracted_magic \
+	    --out $(BUILD)/extracted_magic/log/$* -j 1 > $(BUILD)/extracted_magic/log/$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/extracted_magic/log/$*.log; exit 1; }
+	tclsh tools/extract.tcl $(BUILD)/extracted_magic/$*.spice $@
+
+$(BUILD)/extracted_merged/resonator.spice: spice/opamp.spice spice/cap_array.spice spice/servo.spice
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
@@ -88,7 +110,7 @@ logic-reset: $(BUILD)/logic/reset.vvp
 # Benches, one at one corner while designing
 # ------------------------------------------------------------------------------
 
-bench:
+bench: extracted
 	rm -rf $(OUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1
 
@@ -123,11 +145,27 @@ crossings:
 	tclsh tools/crossings_table.tcl $(BUILD)/crossings > $(BUILD)/crossings/table.md
 	cp $(BUILD)/crossings/table.md doc/crossings_table.md
 
-$(BUILD)/crossings/%:
+$(BUILD)/crossings/%: extracted
 	@mkdir -p $(@D)
 	rm -rf $@
 	signoff sim bench/crossings.toml $(firstword $(subst -, ,$*)) \
 	    --corner $(lastword $(subst -, ,$*)) --samples 0 --out $@ -j 1 > $@.log 2>&1
+
+# The model bench once at every crossing, two runs at a time, after the model
+# is built. doc/model_crossings_table.md is generated from these runs.
+MODEL_CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(BUILD)/model_crossings/model-$(corner))
+
+.PHONY: model-crossings
+
+model-crossings: model-build
+	$(MAKE) -k -j 2 $(MODEL_CROSSING_RUNS) || true
+	tclsh tools/crossings_table.tcl $(BUILD)/model_crossings model-crossings > $(BUILD)/model_crossings/table.md
+	cp $(BUILD)/model_crossings/table.md doc/model_crossings_table.md
+
+$(BUILD)/model_crossings/model-%: extracted
+	@mkdir -p $(@D)
+	rm -rf $@
+	signoff sim bench/crossings.toml model --corner $* --samples 0 --out $@ -j 1 > $@.log 2>&1
 
 # ------------------------------------------------------------------------------
 # Model

@@ -73,3 +73,27 @@ benches of `make crossings` were not run again at the crossings after the
 mend. Trim was run again at tt, slow and fast, and bias_loop and startup at
 slow, as the design note "Phase margins missed at the crossings of the
 ranges" records.
+
+## 4 Model at the crossings
+
+The model bench was run once at each of the four crossings, at -40 and 85 C,
+by `make model-crossings` (2026-12-23, on the mended opamp, without mismatch
+samples). It takes its parameters from block runs of the extracted cells at
+the same crossing, as it does at the lock's corners. Every figure is in
+`model_crossings_table.md`, which the same target generates. The model's
+agreement with the transistors (0.19% at most against 1%), its Q (157 or more)
+and its excess phase (0.00075 at most against 0.002) hold at every crossing.
+The rows missed there are listed below.
+
+| crossing | row | figure | limit |
+|---|---|---|---|
+| fast_low_vdd, 85 C | tuning time from a 10% start | not settled within 2^18 clocks | 262,144 clocks max |
+| fast_low_vdd, 85 C | code error after 2^18 clocks | 2 steps | 1 step max |
+| fast_wcs, 85 C | SNDR after tuning, -6 dBFS | 45.68 dB | 46 dB min |
+
+These are the same misses as the tuner's at the lock's corners (the running
+tuner's late settling and its code steps inside the record), and they are
+not mended at the crossings. They stand in `signoff/pending`. The stretch
+row peak_sndr (54 dB at -3 dBFS) is missed at slow_bcs and -40 C (52.7 dB)
+and at slow_high_vdd and 85 C (48.35 dB), and met at the other two crossings.
+It gates nothing.

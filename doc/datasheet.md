@@ -250,9 +250,10 @@ With the modulator's 3.43 mW the total is 4.62 mW, against 6 mW.
 
 A PMOS input pair with its bulk at vdd works with its inputs at 0.2 V and
 feeds cascoded NMOS loads, followed by an NMOS common-source stage with PMOS
-loads. Compensation is 0.8 pF Miller capacitors with 800 Ohm nulling
+loads. Compensation is 0.8 pF Miller capacitors with 715 Ohm nulling
 resistors, whose zero adds lead near the loop UGB. The CMFB senses the outputs
-through a compensated rppd divider (0.3 times), compares them with 0.15 vdd and
+through a compensated rppd divider (0.3 times, 73 fF from each output against
+215 fF and the sense pair's gate below), compares them with 0.15 vdd and
 sets the first-stage loads through a cascoded replica diode. Each opamp draws
 about 1.2 mA at tt.
 
