@@ -10,6 +10,10 @@ part in it and saw only the requirements and the architecture. Their findings
 were fixed in the architecture, and each is kept below with the test or run
 that covers it. A second review of the architecture added three cases (R1 to
 R3), and a third reading of the changed architecture five more (R4 to R8).
+A fourth reading, after the first drawn cut had run, added R9 to R20. R12
+and R20, on the run time of the extracted modulator, are kept below. R9 to
+R11 and R13 to R19 (the DAC pulses' edges and the tuner's two modes) are not
+built yet, so they have no row here.
 Each was checked by the shortest simulation that could show it, or by
 recomputing its numbers. Where the covering part is not built
 yet, the table says so, and the item stands in ``signoff/pending``.
@@ -185,3 +189,24 @@ The findings are listed below by tag.
        netlists.
      - The modulator bench's ``minutes`` in ``signoff/ctbpsd.toml`` and the CI
        wall time in the README.
+   * - R12
+     - The five extracted modulator runs took about 45 minutes each and set
+       CI's wall time. 87% of a run was PSP evaluation of 1,338 MOS, where the
+       schematics hold about 450, because every array unit and DAC finger is
+       its own device in Magic's extraction.
+     - serious for CI
+     - The resonator, DAC and comparator are simulated from ``make
+       extracted``, Magic's extraction with parallel MOS merged into one
+       device with m (647 MOS in all), and the lock lists the modulator's rows
+       first, so their runs start first.
+     - Runs at tt on both netlists (design note "The modulator bench timed out
+       on the extracted cells"): the same figures, 12.2 minutes a run against
+       25.9. The CI wall time in the README.
+   * - R20
+     - The unmerged run took 1.64 times its profile's scaling under CI's
+       load, so a merged run could still take about 25 minutes there.
+     - minor
+     - The bench's limit is set from the slowest merged run alone (13.5
+       minutes at slow) times that load, with margin: 35 minutes.
+     - The modulator benches' ``minutes`` in ``signoff/ctbpsd.toml`` and
+       ``signoff/reset_code.toml``, and the CI wall time in the README.

@@ -89,8 +89,11 @@ The rows that are not met yet, and every part not built yet, are listed in
 `signoff/pending` with their reasons and best figures. The tuner's testbench (`make test`) runs
 the tuner on a behavioural stand-in loop and passes all 17 of its cases, the
 quiet-input and dither cases among them. The blocks' shortest benches were
-also run at the crossings of the ranges (`doc/crossings.md`), where three
-phase margins fall below 55 degrees; they stand in `signoff/pending`.
+also run at the crossings of the ranges (`doc/crossings.md`). The three phase
+margins that fell below 55 degrees there were mended in the opamp and stand
+as rows of `signoff/crossings.toml`. The model was run at the crossings too
+(`make model-crossings`, about 7 minutes), where it misses the tuning rows at
+one crossing and the SNDR row at another; both stand in `signoff/pending`.
 
 ## Use
 
@@ -101,7 +104,10 @@ make modulator    # the main job: the whole modulator on transistors at typical,
 make test         # unit tests, the tuner's testbench and its reset test
 ```
 
-`make model-build` builds the real-number model and its harness in Verilator
+`make extracted` extracts the resonator core, the DAC and the comparator from
+their layouts with parallel MOS merged, which the modulator's configurations
+simulate (part of `make all`, and run by `make bench` first). `make
+model-build` builds the real-number model and its harness in Verilator
 (part of `make all`), `make logic` runs the tuner's benches (the reset test
 and the bench around the model, about a minute), and `make flow` routes
 notch_tuner with the kit's stock OpenROAD flow (about 11 minutes; it needs
@@ -137,9 +143,9 @@ The folders are listed below.
 | rtl/ | notch_tuner and its generated cosine table |
 | model/ | the real-number SystemVerilog model of the modulator |
 | flow/ | the script and configuration of the OpenROAD flow of notch_tuner |
-| tools/ | Tcl measurements (tone level, headroom, power, bitstream spectrum and SNDR, the model bench's figures), the table generators and the layout picture |
+| tools/ | Tcl measurements (tone level, headroom, power, bitstream spectrum and SNDR, the model bench's figures), the MOS merge of the extractions, the table generators and the layout picture |
 | tests/ | unit tests, the tuner's testbench, cases and planted faults |
-| signoff/ | the modulator's configuration, the reset-code headroom's, one of kind analog a drawn cell, the copied lock and the pending list |
+| signoff/ | the modulator's configuration, the reset-code headroom's, one of kind analog a drawn cell, the crossings' opamp rows, the copied lock and the pending list |
 | doc/ | datasheet, design review, crossings and notes on design failures |
 
 ## CI
@@ -150,18 +156,16 @@ and then runs `signoff run` of `signoff/ctbpsd.toml` on all cores but one,
 drawn cells' own configurations one after another, two runs at a time each,
 beside it, with `make test` beside them too, and prints the pending list.
 
-The sign-off runs its benches in the order of the rows, so the three
-modulator runs of `signoff/ctbpsd.toml` on the extracted cells start only
-after the opamp, bias, start-up, trim and delay runs. A clean-clone run of
-`.ci/run` on 2026-12-22 took 6888 s on this machine (8 cores), and the
-landing run on the same work did not finish within CI's 7200 s. Every
-configuration now solves with KLU, which cut the runs before the modulator's
-to a half or a third (design note "CI ran past its limit on the Sparse
-solver"). The clean-clone run of `.ci/run` with an empty HOME on 2026-12-23
-took 4283 s of wall time: the modulator runs started 18 minutes in and took
-45, the two reset-code runs ended 58 minutes in, the drawn cells'
-configurations 40, and the planted faults took the last 4 minutes. That
-misses the aim of about 30 minutes, and stands in `signoff/pending`.
+The sign-off runs its benches in the order of the rows, and the locked rows
+list the modulator's first, so its three runs on the extracted cells start
+with CI, beside the two of `signoff/reset_code.toml`. These five runs
+simulate the resonator core, DAC and comparator from `make extracted`, whose
+parallel MOS are merged (647 MOS in place of 1,338), and take about 13
+minutes each alone where the unmerged netlists took 26 (design note "The
+modulator bench timed out on the extracted cells"). The clean-clone run of
+`.ci/run` with an empty HOME on 2026-12-23 (commit 4830821, 8 cores) took
+1392 s of wall time, inside the aim of 30 minutes: the rows of
+`signoff/ctbpsd.toml` took 1184 s and its planted faults 112 s.
 
 The four planted faults are a wrong DAC ratio and an inverted tuner step
 (`signoff/ctbpsd.toml`), the opamp without its Miller capacitors
