@@ -24,45 +24,47 @@ bitstream and steps the array code while the modulator runs.
 ## Results
 
 The table below holds the figures of this cut and the view that each row's
-run simulated. The rows come from a `signoff run` of `signoff/ctbpsd.toml` on this machine
-on 2026-12-22 (6 jobs, 105 minutes of wall time), whose per-corner figures
-land in `build/signoff/ctbpsd/report.json`; the flow rows are from the same
-day's `make flow` (a run of 659 s), which that run repeats. The datasheet
-(`doc/datasheet.md`) gives them point by point. "Extracted" names the drawn cells whose
-Magic extraction (capacitance only) the bench simulated. The opamp_loop and
+run simulated. The rows come from the `signoff run` of `signoff/ctbpsd.toml` in
+the clean-clone run of `.ci/run` on 2026-12-23 (commit 4830821), whose per-corner
+figures land in `build/signoff/ctbpsd/report.json`, and the flow rows from
+that run's `make flow`. The datasheet
+(`doc/datasheet.md`) gives an earlier run point by point. "Extracted" names the drawn cells whose
+Magic extraction (capacitance only) the bench simulated; the core, DAC and
+comparator of the modulator configurations are that extraction with parallel
+MOS merged (`make extracted`). The opamp_loop and
 bias_loop benches rebuild the resonator around the extracted opamp, cap_array
 and servo cells, with the rest of the core as schematic, so that a probe can
 break each loop. Every other bench instantiates the whole extracted core.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| opamp 1 loop UGB | 100 MHz min | 210.4 MHz | slow, 85 C | extracted opamp, cap_array, servo, dac, comparator |
-| opamp 1 phase margin | 55 deg min | 61.1 deg | fast, -40 C | the same |
-| opamp 2 loop UGB | 100 MHz min | 222.4 MHz | slow, 85 C | the same |
-| opamp 2 phase margin | 55 deg min | 60.0 deg | fast, -40 C | the same |
-| CMFB phase margin | 55 deg min | 57.6 deg | fast, 85 C | the same |
+| opamp 1 loop UGB | 100 MHz min | 196.7 MHz | slow, 85 C | extracted opamp, cap_array, servo, dac, comparator |
+| opamp 1 phase margin | 55 deg min | 60.2 deg | fast, 85 C | the same |
+| opamp 2 loop UGB | 100 MHz min | 206.4 MHz | slow, 85 C | the same |
+| opamp 2 phase margin | 55 deg min | 60.5 deg | fast, 85 C | the same |
+| CMFB phase margin | 55 deg min | 64.7 deg | fast, 85 C | the same |
 | bias servo phase margin | 55 deg min | 70.0 deg | fast, -40 C | the same |
-| start-up from the all-high state | 2 us max | 1.31 us | slow, 85 C | extracted resonator core |
-| centre at the best code | 0.5% max | 0.227% | tt, 85 C | extracted core, comparator, dac |
-| centre, 8 mismatch samples | 0.5% max | 0.187% | tt, all at code 52 | the same |
+| start-up from the all-high state | 2 us max | 1.30 us | slow, 85 C | extracted resonator core |
+| centre at the best code | 0.5% max | 0.230% | tt, 85 C | extracted core, comparator, dac |
+| centre, 8 mismatch samples | 0.5% max | 0.244% | tt, sample 3 | the same |
 | comparator-to-DAC delay | 6.25 ns max | 4.23 ns | slow, 85 C | extracted comparator, clocking, dac, core |
-| resonator headroom, 128 clocks, at typical | 150 mV min | 344 mV | tt, code 52 | extracted core, comparator, clocking, dac; ctbpsd top schematic |
-| resonator headroom, 128 clocks | 150 mV min | 256 mV | slow, code 21 | the same |
+| resonator headroom, 128 clocks, at typical | 150 mV min | 345 mV | tt, code 52 | extracted core, comparator, clocking, dac; ctbpsd top schematic |
+| resonator headroom, 128 clocks | 150 mV min | 257 mV | slow, code 21 | the same |
 | -6 dBFS tone in the bitstream, at typical | -8 to -4 dBFS | -6.57 dBFS | tt | the same |
-| -6 dBFS tone in the bitstream | -8 to -4 dBFS | -6.57 dBFS (-6.25 to -6.57) | tt | the same |
+| -6 dBFS tone in the bitstream | -8 to -4 dBFS | -6.57 dBFS (-6.27 to -6.57) | tt | the same |
 | power of the modulator | 6 mW max | 3.43 mW | tt | the same |
-| resonator abs(Q) at the best code (own row) | 150 min | 214 | slow, -40 C | extracted core, comparator, dac |
-| dither threshold step (own row) | 91 mV min | 99.1 mV | fast, 85 C | extracted comparator, clocking |
+| resonator abs(Q) at the best code (own row) | 150 min | 210 | slow, -40 C | extracted core, comparator, dac |
+| dither threshold step (own row) | 91 mV min | 99.4 mV | fast, -40 C | extracted comparator, clocking |
 | headroom at the reset code 64 (own row, `signoff/reset_code.toml`) | 150 mV min | 337 mV | slow | as the modulator rows |
 | tuner outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | model f0 against transistors, 8 codes | 1% max | 0.195% | fast, -40 C | model; AC runs of the extracted core |
-| tuning time from 10% starts | 262,144 clocks max | missed: 309,188 | fast, -40 C | model from extracted-cell parameters |
+| tuning time from 10% starts | 262,144 clocks max | missed: not settled within 2^18 | fast, -40 C | model from extracted-cell parameters |
 | code error after 2^18 clocks | 1 step max | missed: 2 | fast, -40 C | the same |
-| SNDR after tuning, -6 dBFS | 46 dB min | missed: 43.51 dB | slow, -40 C | the same |
-| SNDR after tuning, 4 mismatch samples | 46 dB min | 50.20 dB | tt, sample 3 | the same |
-| peak SNDR, -3 dBFS (stretch) | 54 dB min | 47.32 dB | slow, 85 C | the same |
+| SNDR after tuning, -6 dBFS | 46 dB min | missed: 44.50 dB | slow, -40 C | the same |
+| SNDR after tuning, 4 mismatch samples | 46 dB min | 46.12 dB | tt, sample 3 | the same |
+| peak SNDR, -3 dBFS (stretch) | 54 dB min | 48.75 dB | slow, 85 C | the same |
 | model Q excess, abs(1/Q_model - 1/Q_trim) (own row) | 0.002 max | 0.00074 | fast, 85 C | the same |
-| model abs(Q) at the best code (own row) | 150 min | 212 | slow, -40 C | the same |
+| model abs(Q) at the best code (own row) | 150 min | 208 | slow, -40 C | the same |
 | logic bench failures | 0 | 0 | model seed 1 | RTL around the model (Verilator) |
 | setup and hold slack | 0 ns min | 28.727 / 0.057 ns | slow and fast Liberty | routed notch_tuner |
 | routing violations | 0 | 0 | | routed notch_tuner |
@@ -77,10 +79,10 @@ extraction, beside DRC and LVS, are listed below.
 
 | cell | area (um2) | own configuration | its row, worst figure |
 |---|---|---|---|
-| opamp | 10519 | signoff/opamp.toml | opamp1_pm, 62.0 deg (min 55) |
+| opamp | 10519 | signoff/opamp.toml | opamp1_pm, 64.0 deg (min 55) |
 | cap_array | 11536 | signoff/cap_array.toml | tuning_range C(127)/C(0), 1.937 (min 1.667) |
 | servo | 2948 | signoff/servo.toml | bias_pm, 72.0 deg (min 55) |
-| resonator | 122115 | signoff/resonator.toml | centre, 0.227% (max 0.5) |
+| resonator | 122115 | signoff/resonator.toml | centre, 0.230% (max 0.5) |
 | comparator | 10451 | signoff/comparator.toml | dither_step, 99.1 mV (min 91) |
 | clocking | 428 | signoff/clocking.toml | enable_delay, 1.82 to 4.18 ns (1.6 to 4.5) |
 | dac | 4104 | signoff/dac.toml | dac_ratio, 0.10% (max 1) |

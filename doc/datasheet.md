@@ -149,6 +149,15 @@ ranges are in `crossings.md`.
 The centre with device mismatch (8 samples at tt) is at most 0.187%, every
 sample at code 52.
 
+The table above predates the opamp's mended compensation (715 Ohm nulling
+resistors, 73 fF sense caps) and the merged extraction of the modulator's
+cells. In the clean-clone run of `.ci/run` on 2026-12-23 at commit 4830821
+(extracted layout) the worst figures were 196.7 / 206.4 MHz of UGB at slow and
+85 C, 60.2 / 60.5 deg of phase margin and 64.7 deg of CM phase margin at fast
+and 85 C, a centre error of 0.230% (0.244% over the 8 mismatch samples), abs(Q)
+of 210 at slow and -40 C, and a delay of 4.23 ns at slow and 85 C. The README's
+table lists them with the model's figures of the same run.
+
 ### 4.2 Modulator on transistors
 
 The whole modulator ran at each corner with a -6 dBFS tone at 4.03125 MHz
