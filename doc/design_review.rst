@@ -206,7 +206,9 @@ The findings are listed below by tag.
      - The unmerged run took 1.64 times its profile's scaling under CI's
        load, so a merged run could still take about 25 minutes there.
      - minor
-     - The bench's limit is set from the slowest merged run alone (13.5
-       minutes at slow) times that load, with margin: 35 minutes.
+     - The bench's limit is set from the slowest merged run alone times that
+       load, with margin: 60 minutes, from a run at tt of 23.8 minutes alone
+       on the slowest machine seen (design note "The modulator runs timed out
+       on a slower machine").
      - The modulator benches' ``minutes`` in ``signoff/ctbpsd.toml`` and
        ``signoff/reset_code.toml``, and the CI wall time in the README.
