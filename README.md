@@ -167,7 +167,12 @@ minutes each alone where the unmerged netlists took 26 (design note "The
 modulator bench timed out on the extracted cells"). The clean-clone run of
 `.ci/run` with an empty HOME on 2026-12-23 (commit 4830821, 8 cores) took
 1392 s of wall time, inside the aim of 30 minutes: the rows of
-`signoff/ctbpsd.toml` took 1184 s and its planted faults 112 s.
+`signoff/ctbpsd.toml` took 1184 s and its planted faults 112 s. On a machine
+of the same kind that runs the modulator bench 1.9 times slower (23.8 minutes
+alone at tt), the clean-clone run at commit 5a8f272 on 2026-12-23 took 3106 s,
+past that aim, with the five modulator runs at 42 to 44 minutes each against
+their limit of 60 (design note "The modulator runs timed out on a slower
+machine").
 
 The four planted faults are a wrong DAC ratio and an inverted tuner step
 (`signoff/ctbpsd.toml`), the opamp without its Miller capacitors
