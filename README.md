@@ -170,7 +170,7 @@ modulator bench timed out on the extracted cells"). The clean-clone run of
 `signoff/ctbpsd.toml` took 1184 s and its planted faults 112 s. On a machine
 of the same kind that runs the modulator bench 1.9 times slower (23.8 minutes
 alone at tt), the clean-clone run at commit 5a8f272 on 2026-12-23 took 3106 s,
-past that aim, with the five modulator runs at 42 to 44 minutes each against
+past that aim, with the five modulator runs at 41.4 to 43.5 minutes against
 their limit of 60 (design note "The modulator runs timed out on a slower
 machine").
 
